@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile                     apasync build, benches and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  ?= signoff/apasync.toml
+CORNER  ?= typ
+BENCH   ?= power
+
+.PHONY: all setup stimulus check-generated test main sim signoff check clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Generated stimulus
+# ------------------------------------------------------------------------------
+stimulus:
+	$(PYTHON) -m apasync_bench.stimulus benches/stimulus
+
+check-generated:
+	rm -rf build/stimulus
+	$(PYTHON) -m apasync_bench.stimulus build/stimulus
+	diff -r build/stimulus benches/stimulus
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+main: setup
+	$(SIGNOFF) sim $(CONFIG) power --corner typ
+
+sim: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+# Every configuration in signoff/ runs whole. OPEN (failures all pending) and
+# PASS exit 0, so the make target fails on FAIL and ERROR alone.
+signoff: setup check-generated
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

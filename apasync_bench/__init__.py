@@ -1,0 +1,1 @@
+"""Bench glue for apasync: code sequences, stimulus writer and post scripts."""

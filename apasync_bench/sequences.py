@@ -1,0 +1,106 @@
+# ==============================================================================
+# sequences.py                 sample sequences played by the benches
+# ==============================================================================
+"""Sample sequences at 2 GS/s and their split into the DA and DB words.
+
+The pair captured together on one CKA edge is (DA, DB) = (x[2n], x[2n-1]):
+sub-DAC B plays its word 1.0 ns after the capture edge and sub-DAC A 1.5 ns
+after it, so the odd sample that precedes x[2n] rides with it.
+"""
+
+import math
+
+FULL_SCALE_CODE = 63
+
+# ------------------------------------------------------------------------------
+# Step
+# ------------------------------------------------------------------------------
+# Every step is followed by at least eight windows of the new code. Steps at an
+# even index open on sub-DAC A, at an odd index on sub-DAC B.
+STEP_SEGMENTS = (
+    (0, 10),
+    (63, 10),      # up on A at 10
+    (0, 11),       # down on A at 20
+    (63, 10),      # up on B at 31
+    (0, 11),       # down on B at 41
+)
+
+
+def step_samples():
+    samples = []
+    for code, count in STEP_SEGMENTS:
+        samples.extend([code] * count)
+    return samples
+
+
+def step_events():
+    """(sample index, sub-DAC, direction) of each step in step_samples()."""
+    events = []
+    index = 0
+    previous = None
+    for code, count in STEP_SEGMENTS:
+        if previous is not None and code != previous:
+            direction = "up" if code > previous else "down"
+            events.append((index, "a" if index % 2 == 0 else "b", direction))
+        previous = code
+        index += count
+    return events
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+# A period of 63 samples is odd, so over two periods each sub-DAC plays every
+# code from 0 to 62, and the 62 to 0 wrap lands once on each sub-DAC.
+RAMP_PERIOD = 63
+
+
+def ramp_samples():
+    up = [k % RAMP_PERIOD for k in range(2 * RAMP_PERIOD + 2)]
+    down = [RAMP_PERIOD - 1 - (k % RAMP_PERIOD) for k in range(2 * RAMP_PERIOD)]
+    return up + down
+
+
+# ------------------------------------------------------------------------------
+# Sine, 0.9 GHz at 2 GS/s
+# ------------------------------------------------------------------------------
+# Nine cycles in twenty samples. The phase offset keeps codes off the 31.5
+# midpoint, where rounding would depend on the last bit of the sine.
+SINE_CYCLES = 9
+SINE_LENGTH = 20
+SINE_PHASE = math.pi / 40
+SETTLING_SAMPLES = 8
+AGREEMENT_SAMPLES = 60
+
+
+def sine_code(k):
+    value = 31.5 + 31.5 * math.sin(2 * math.pi * SINE_CYCLES * k / SINE_LENGTH + SINE_PHASE)
+    return int(math.floor(value + 0.5))
+
+
+def sine_samples():
+    return [sine_code(k) for k in range(SETTLING_SAMPLES + AGREEMENT_SAMPLES)]
+
+
+SEQUENCES = {
+    "step": step_samples,
+    "ramp": ramp_samples,
+    "sine": sine_samples,
+}
+
+
+# ------------------------------------------------------------------------------
+# Words
+# ------------------------------------------------------------------------------
+def words(samples):
+    """Split samples into the (DA, DB) words of successive capture edges.
+
+    Word n carries DA = x[2n] and DB = x[2n-1]; DB of word 0 repeats x[0].
+    """
+    count = (len(samples) + 1) // 2
+    pairs = []
+    for n in range(count):
+        even = samples[2 * n] if 2 * n < len(samples) else samples[-1]
+        odd = samples[2 * n - 1] if n > 0 else samples[0]
+        pairs.append((even, odd))
+    return pairs
