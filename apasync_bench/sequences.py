@@ -18,11 +18,11 @@ FULL_SCALE_CODE = 63
 # Every step is followed by at least eight windows of the new code. Steps at an
 # even index open on sub-DAC A, at an odd index on sub-DAC B.
 STEP_SEGMENTS = (
-    (0, 10),
-    (63, 10),      # up on A at 10
-    (0, 11),       # down on A at 20
-    (63, 10),      # up on B at 31
-    (0, 11),       # down on B at 41
+    (0, 4),
+    (63, 9),       # up on A at 4
+    (0, 10),       # down on B at 13
+    (63, 9),       # up on B at 23
+    (0, 9),        # down on A at 32
 )
 
 

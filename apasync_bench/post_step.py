@@ -1,0 +1,133 @@
+# ==============================================================================
+# post_step.py                 figures of the step bench
+# ==============================================================================
+"""python3 -m apasync_bench.post_step: settling, full scale, swing, margins, timing."""
+
+import sys
+
+import numpy as np
+
+from apasync_bench.alignment import first_sample_window, log_value, read_static
+from apasync_bench.runlog import run_folder, supply
+from apasync_bench.sequences import step_events, step_samples
+from apasync_meas.crossings import level_crossings, signal_crossings
+from apasync_meas.errors import MeasError
+from apasync_meas.linearity import full_scale
+from apasync_meas.settle import settle_time
+from apasync_meas.wrdata import read_wrdata
+
+SETTLED = range(3, 7)
+MARGIN_START = 3e-9
+
+
+def settled_centre(time, signal, crossings, window):
+    """Mean of a signal at the centres of windows 4 to 7 from window on."""
+    centres = [0.5 * (crossings.time[window + index] + crossings.time[window + index + 1])
+               for index in SETTLED]
+    return float(np.mean(np.interp(centres, time, signal)))
+
+
+def figures(folder, dvdd):
+    static_a, static_b = read_static(folder, dvdd)
+    lsb = 0.5 * (full_scale(static_a) + full_scale(static_b)) / 63
+    rout = log_value(folder, "probe_rout")
+    tcap0 = log_value(folder, "bench_tcap0")
+    if not 1.0 < rout < 100.0:
+        raise MeasError(f"output resistance {rout:.2f} ohm is not plausible")
+
+    record = read_wrdata(folder / "step.txt")
+    time = record.scale
+    outp = record.column("v(outp)")
+    outn = record.column("v(outn)")
+    out = outn - outp
+    crossings, first = first_sample_window(
+        time, record.column("v(xdut.xmux.pha)"), record.column("v(xdut.xmux.phb)"),
+        record.column("v(xdut.cka)"), tcap0, dvdd)
+    if first + len(step_samples()) >= len(crossings):
+        raise MeasError("the record ends before the last sample's window")
+
+    result = {}
+
+    # settling of every step, the slowest kept
+    slowest = 0.0
+    for index, subdac, direction in step_events():
+        window = first + index
+        settle = settle_time(time, out, crossings, crossings.time[window] - 1e-12, lsb)
+        result[f"settle_{subdac}_{direction}_ps"] = settle * 1e12
+        slowest = max(slowest, settle)
+    result["settle_ps"] = slowest * 1e12
+
+    # full scale and swing from the settled windows after the first up and down steps
+    events = step_events()
+    up = first + next(index for index, _, direction in events if direction == "up")
+    down = first + next(index for index, _, direction in events if direction == "down")
+    swing_p = settled_centre(time, outp, crossings, down) - settled_centre(time, outp, crossings, up)
+    result["full_scale_ma"] = 1e3 * swing_p / rout
+    result["swing_vppd"] = 2 * abs(settled_centre(time, out, crossings, up)
+                                   - settled_centre(time, out, crossings, down))
+    result["lsb_mv"] = 1e3 * lsb
+    result["rout_ohm"] = rout
+
+    # commutation crossing voltage
+    active = crossings.time > MARGIN_START
+    result["cross_v_ratio"] = float(np.min(crossings.voltage[active])) / dvdd
+
+    # drain-source margins over the run
+    late = time > MARGIN_START
+    unit = []
+    cascode = []
+    for subdac in ("a", "b"):
+        tail = record.column(f"v(xdut.xsub{subdac}.xcell_therm1_1.tail)")[late]
+        common = record.column(f"v(xdut.xsub{subdac}.tail_therm1)")[late]
+        unit.append(np.min(tail))
+        cascode.append(np.min(common - tail))
+    nodes = [record.column(f"v(xdut.n{name})")[late] for name in ("ap", "an", "bp", "bn")]
+    result["unit_vds_min_v"] = float(min(unit))
+    result["cascode_vds_min_v"] = float(min(cascode))
+    result["node_min_v"] = float(min(np.min(node) for node in nodes))
+
+    # timing from CK
+    ck_edges = level_crossings(time, record.column("v(ck)"), 0.5 * dvdd, "rising")
+    ck_edges = ck_edges[ck_edges > MARGIN_START]
+    delays = []
+    for edge in ck_edges:
+        following = crossings.time[crossings.time > edge]
+        if following.size:
+            delays.append(following[0] - edge)
+    if not delays:
+        raise MeasError("no CK edge followed by a phase crossing")
+    result["ck_to_cross_ps"] = float(np.max(delays)) * 1e12
+
+    # switch gates of each sub-DAC after the crossing that dumps it
+    for subdac, opener_direction in (("a", -1), ("b", 1)):
+        gates = signal_crossings(time, record.column(f"v(xdut.xsub{subdac}.xswitch_therm1.gatep)"),
+                                 record.column(f"v(xdut.xsub{subdac}.xswitch_therm1.gaten)"))
+        after_dump = []
+        before_connect = []
+        for instant in gates.time[gates.time > MARGIN_START]:
+            earlier = crossings.time < instant
+            dumps = crossings.time[earlier & (crossings.direction == opener_direction)]
+            connects = crossings.time[~earlier & (crossings.direction == -opener_direction)]
+            if dumps.size and connects.size:
+                after_dump.append(instant - dumps[-1])
+                before_connect.append(connects[0] - instant)
+        if not after_dump:
+            raise MeasError(f"sub-DAC {subdac.upper()}'s switch gates never moved")
+        result[f"cross_to_gate_{subdac}_ps"] = float(np.max(after_dump)) * 1e12
+        result[f"gate_to_connect_{subdac}_ps"] = float(np.min(before_connect)) * 1e12
+    return result
+
+
+def main():
+    try:
+        result = figures(run_folder(), supply())
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

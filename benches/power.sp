@@ -1,0 +1,51 @@
+apasync power at 2 GS/s
+* ==============================================================================
+* power.sp                     supply power playing the 0.9 GHz sine
+* ==============================================================================
+* The 0.9 GHz sequence repeats every 20 samples (10 ns). Power is the mean
+* over three repeats after the divider start and eight settling samples.
+
+.include common/stimulus.sp
+.include common/harness.sp
+.include stimulus/sine.sp
+.include ../spice/apasync.sp
+
+.param tck0=200p trst=2.1n tcap0=5.2n
+.param launch_delay={dvdd < 1.15 ? 0.7n : (dvdd > 1.25 ? 0.3n : 0.5n)}
+.param run_clock=1
+vcode  code   0      0
+
+xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code dvdd_src 0 stim_sine
++      launch={tcap0 - 1n + launch_delay}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck)
++ i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
+tran 2p 41n
+let start = 10n
+let stop = 40n
+
+let p_avdd = -v(avdd_src) * i(vavdd)
+let p_dvdd = -v(dvdd_src) * i(vdvdd)
+let p_cvdd = -v(cvdd_src) * i(vcvdd)
+meas tran avdd_w avg p_avdd from=$&start to=$&stop
+meas tran dvdd_w avg p_dvdd from=$&start to=$&stop
+meas tran cvdd_w avg p_cvdd from=$&start to=$&stop
+
+* IREF comes from the AVDD source through an ideal current source, so its
+* 0.1 mA is added at the AVDD level.
+let avdd_mw = 1000 * (avdd_w + 100u * v(avdd_src)[0])
+let dvdd_mw = 1000 * dvdd_w
+let cvdd_mw = 1000 * cvdd_w
+let power_mw = avdd_mw + dvdd_mw + cvdd_mw
+echo "power_avdd_mw = $&avdd_mw"
+echo "power_dvdd_mw = $&dvdd_mw"
+echo "power_cvdd_mw = $&cvdd_mw"
+echo "power_mw = $&power_mw"
+
+set wr_singlescale
+set wr_vecnames
+wrdata sine.txt v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck)
+.endc
+.end
