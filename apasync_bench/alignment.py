@@ -12,8 +12,11 @@ from apasync_meas.errors import MeasError
 from apasync_meas.linearity import CODES
 from apasync_meas.phases import phase_crossings
 from apasync_meas.wrdata import read_wrdata
+from apasync_bench.sequences import words
 
 HOLD_LIMIT_V = 1e-3
+SWEEP_TOLERANCE = 0.02
+WORD_PERIOD = 1e-9
 HELD_FRACTION = 0.1
 
 # Word n captured on a CKA edge plays DB[n] in the window that opens 1.0 ns
@@ -22,16 +25,18 @@ HELD_FRACTION = 0.1
 FIRST_SAMPLE_WINDOW = 3
 
 
-def read_sweep(folder, side, dvdd):
-    """Output per code of one static sweep, after checking holds and phases."""
-    path = folder / f"static_{side}.txt"
+def read_sweep(path, side, dvdd, codes=tuple(range(CODES))):
+    """Output at the given codes of one static sweep, after checking holds and phases."""
     record = read_wrdata(path)
-    out = record.column("out_v")
-    hold = record.column("hold_v")
-    pha = record.column("v(xdut.xmux.pha)")
-    phb = record.column("v(xdut.xmux.phb)")
-    if out.size != CODES:
-        raise MeasError(f"{path}: {out.size} sweep points, expected {CODES}")
+    swept = record.scale
+    whole = np.abs(swept - np.round(swept)) < SWEEP_TOLERANCE
+    found = np.round(swept[whole]).astype(int)
+    if not np.array_equal(found, np.asarray(codes)):
+        raise MeasError(f"{path}: the sweep does not hold the codes {codes[0]} to {codes[-1]} once each")
+    out = record.column("out_v")[whole]
+    hold = record.column("hold_v")[whole]
+    pha = record.column("v(xdut.xmux.pha)")[whole]
+    phb = record.column("v(xdut.xmux.phb)")[whole]
 
     worst = float(np.max(hold))
     if worst > HOLD_LIMIT_V:
@@ -47,7 +52,17 @@ def read_sweep(folder, side, dvdd):
 
 def read_static(folder, dvdd):
     """Static transfers of sub-DAC A (phase 0) and B (phase 1) on the output."""
-    return read_sweep(folder, 0, dvdd), read_sweep(folder, 1, dvdd)
+    return tuple(read_sweep(folder / f"static_{side}.txt", side, dvdd) for side in (0, 1))
+
+
+def read_full_scales(folder, dvdd):
+    """Static full scale of sub-DAC A and B from the endpoint solutions."""
+    scales = []
+    for side in (0, 1):
+        low, high = (read_sweep(folder / f"static_{side}_{code}.txt", side, dvdd, (code,))[0]
+                     for code in (0, 63))
+        scales.append(high - low)
+    return tuple(scales)
 
 
 def log_value(folder, key):
@@ -65,13 +80,35 @@ def log_value(folder, key):
         raise MeasError(f"{path}: unparsed '{found[0]}'") from None
 
 
-def first_sample_window(time, pha, phb, cka, tcap0, dvdd):
-    """Phase crossings and the index of the window that plays sample x[0]."""
+def launch_of_word_zero(time, da5, samples, dvdd):
+    """Time at which the data source launched word 0, from the DA5 pin.
+
+    The first change of DA5 marks the launch of a known word; words follow
+    each other every WORD_PERIOD seconds.
+    """
+    levels = [(even >> 5) & 1 for even, _ in words(samples)]
+    changes = [n for n in range(1, len(levels)) if levels[n] != levels[n - 1]]
+    if not changes:
+        raise MeasError("DA5 never changes in this sequence")
+    edge = "rising" if levels[changes[0]] else "falling"
+    instants = level_crossings(time, da5, 0.5 * dvdd, edge)
+    if instants.size == 0:
+        raise MeasError("DA5 never moved at the pin")
+    return instants[0] - changes[0] * WORD_PERIOD
+
+
+def first_sample_window(time, pha, phb, cka, da5, samples, dvdd):
+    """Phase crossings, the window that plays x[0], and the capture timing.
+
+    Word 0 is captured by the first CKA edge after its launch. Returns the
+    crossings, the index of x[0]'s window, and the launch-to-capture time.
+    """
     crossings = phase_crossings(time, pha, phb)
+    launch = launch_of_word_zero(time, da5, samples, dvdd)
     edges = level_crossings(time, cka, 0.5 * dvdd, "rising")
-    later = edges[edges > tcap0]
+    later = edges[edges > launch]
     if later.size == 0:
-        raise MeasError(f"no CKA edge after the capture CK edge at {tcap0 * 1e9:.3f} ns")
+        raise MeasError(f"no CKA edge after the launch of word 0 at {launch * 1e9:.3f} ns")
     capture = later[0]
     before = np.nonzero(crossings.time < capture)[0]
     if before.size == 0:
@@ -79,4 +116,4 @@ def first_sample_window(time, pha, phb, cka, tcap0, dvdd):
     opener = before[-1]
     if crossings.direction[opener] >= 0:
         raise MeasError("the crossing before the capture edge does not open a B window")
-    return crossings, opener + FIRST_SAMPLE_WINDOW
+    return crossings, opener + FIRST_SAMPLE_WINDOW, capture - launch

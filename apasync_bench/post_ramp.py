@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window, log_value, read_static
+from apasync_bench.alignment import first_sample_window, read_static
 from apasync_bench.runlog import run_folder, supply
 from apasync_bench.sequences import ramp_samples
 from apasync_meas.errors import MeasError
@@ -19,18 +19,18 @@ from apasync_meas.wrdata import read_wrdata
 def figures(folder, dvdd):
     static_a, static_b = read_static(folder, dvdd)
     lsb = 0.5 * (full_scale(static_a) + full_scale(static_b)) / 63
-    tcap0 = log_value(folder, "bench_tcap0")
 
     record = read_wrdata(folder / "ramp.txt")
     time = record.scale
     out = record.column("v(outn)") - record.column("v(outp)")
-    crossings, first = first_sample_window(
+    crossings, first, setup = first_sample_window(
         time, record.column("v(xdut.xmux.pha)"), record.column("v(xdut.xmux.phb)"),
-        record.column("v(xdut.cka)"), tcap0, dvdd)
+        record.column("v(xdut.cka)"), record.column("v(da5)"), ramp_samples(), dvdd)
     start = crossings.time[first] - 1e-12
     errors = ramp_errors(time, out, crossings, ramp_samples(), static_a, static_b, lsb, start)
     worst = int(np.argmax(np.abs(errors)))
-    return {"error_lsb": float(np.abs(errors[worst])), "error_sample": float(worst)}
+    return {"error_lsb": float(np.abs(errors[worst])), "error_sample": float(worst),
+            "launch_to_capture_ps": setup * 1e12}
 
 
 def main():

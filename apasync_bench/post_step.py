@@ -7,16 +7,16 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window, log_value, read_static
+from apasync_bench.alignment import first_sample_window, log_value, read_full_scales
 from apasync_bench.runlog import run_folder, supply
 from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
-from apasync_meas.linearity import full_scale
 from apasync_meas.settle import settle_time
 from apasync_meas.wrdata import read_wrdata
 
 SETTLED = range(3, 7)
+PROBE_A = 1e-3
 MARGIN_START = 3e-9
 
 
@@ -28,10 +28,9 @@ def settled_centre(time, signal, crossings, window):
 
 
 def figures(folder, dvdd):
-    static_a, static_b = read_static(folder, dvdd)
-    lsb = 0.5 * (full_scale(static_a) + full_scale(static_b)) / 63
-    rout = log_value(folder, "probe_rout")
-    tcap0 = log_value(folder, "bench_tcap0")
+    scale_a, scale_b = read_full_scales(folder, dvdd)
+    lsb = 0.5 * (scale_a + scale_b) / 63
+    rout = (log_value(folder, "probe_off") - log_value(folder, "probe_on")) / PROBE_A
     if not 1.0 < rout < 100.0:
         raise MeasError(f"output resistance {rout:.2f} ohm is not plausible")
 
@@ -40,9 +39,9 @@ def figures(folder, dvdd):
     outp = record.column("v(outp)")
     outn = record.column("v(outn)")
     out = outn - outp
-    crossings, first = first_sample_window(
+    crossings, first, setup = first_sample_window(
         time, record.column("v(xdut.xmux.pha)"), record.column("v(xdut.xmux.phb)"),
-        record.column("v(xdut.cka)"), tcap0, dvdd)
+        record.column("v(xdut.cka)"), record.column("v(da5)"), step_samples(), dvdd)
     if first + len(step_samples()) >= len(crossings):
         raise MeasError("the record ends before the last sample's window")
 
@@ -63,7 +62,8 @@ def figures(folder, dvdd):
     down = first + next(index for index, _, direction in events if direction == "down")
     swing_p = settled_centre(time, outp, crossings, down) - settled_centre(time, outp, crossings, up)
     result["full_scale_ma"] = 1e3 * swing_p / rout
-    result["swing_vppd"] = 2 * abs(settled_centre(time, out, crossings, up)
+    result["launch_to_capture_ps"] = setup * 1e12
+    result["swing_vppd"] = abs(settled_centre(time, out, crossings, up)
                                    - settled_centre(time, out, crossings, down))
     result["lsb_mv"] = 1e3 * lsb
     result["rout_ohm"] = rout

@@ -7,6 +7,7 @@ import pathlib
 import sys
 
 from apasync_bench.sequences import SEQUENCES, words
+from apasync_bench.static_hold import bit as held_bit
 
 WORD_PERIOD_PS = 1000
 EDGE_PS = 40
@@ -61,7 +62,7 @@ def deck(name, samples):
             lines.append(format_pwl(bit_pwl(levels)))
             lines.append("+ ) td={launch}")
             lines.append(f"bd{side.lower()}{bit} held{side}{bit} VSS v={{dvdd*(1-run_clock)}}"
-                         f"*(floor((v(CODE)+0.25)/{2 ** bit})-2*floor((v(CODE)+0.25)/{2 ** (bit + 1)}))")
+                         f"*{held_bit(bit).replace('v(code)', 'v(CODE)')}")
             lines.append(f"xd{side.lower()}{bit} src{side}{bit} D{side}{bit} DVDD VSS bench_driver")
     lines.append(f".ends stim_{name}")
     return "\n".join(lines) + "\n"

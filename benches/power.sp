@@ -10,7 +10,11 @@ apasync power at 2 GS/s
 .include stimulus/sine.sp
 .include ../spice/apasync.sp
 
-.param tck0=200p trst=2.1n tcap0=5.2n
+* Word n leaves the data source at tcap0 - 1 ns + n ns plus the front
+* end's launch delay, taken at its slow end at low supply and its fast end
+* at high supply. tcap0 - 1 ns is the typical time of the CKD edge that
+* launches word 0; the post script measures the launch-to-capture time.
+.param tck0=200p trst=2.1n tcap0=5.14n
 .param launch_delay={dvdd < 1.15 ? 0.7n : (dvdd > 1.25 ? 0.3n : 0.5n)}
 .param run_clock=1
 vcode  code   0      0

@@ -56,20 +56,59 @@ xload  OUTP   OUTN   DUMPP  DUMPN  AVDD   VSS    apasync_load
 * ------------------------------------------------------------------------------
 * On-die decoupling
 * ------------------------------------------------------------------------------
-* 60 um squares, 5.4 pF each. DVDD carries the 1 GHz register and driver
-* charge, AVDD only the bias and the cells' DC current.
-xcda1  DVDD   VSS    cap_cmim w=60u l=60u
-xcda2  DVDD   VSS    cap_cmim w=60u l=60u
-xcda3  DVDD   VSS    cap_cmim w=60u l=60u
-xcda4  DVDD   VSS    cap_cmim w=60u l=60u
-xcda5  DVDD   VSS    cap_cmim w=60u l=60u
-xcda6  DVDD   VSS    cap_cmim w=60u l=60u
-xcda7  DVDD   VSS    cap_cmim w=60u l=60u
-xcda8  DVDD   VSS    cap_cmim w=60u l=60u
-xcaa1  AVDD   VSS    cap_cmim w=60u l=60u
-xcaa2  AVDD   VSS    cap_cmim w=60u l=60u
-xcaa3  AVDD   VSS    cap_cmim w=60u l=60u
-xcaa4  AVDD   VSS    cap_cmim w=60u l=60u
+* Each 5.4 pF MIM square sits behind 24 ohm of rppd. Undamped, 43 pF on the
+* 0.5 nH feed rings near 1.1 GHz, at the word clock rate, and moved the cell
+* currents by 0.75 LSB after each edge. Sixteen damped branches on DVDD give
+* 86 pF behind 1.5 ohm, which holds the feed's Q near 1.
+xcdd1  DVDD   ddamp1  cap_cmim w=60u l=60u
+xrdd1  ddamp1  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd2  DVDD   ddamp2  cap_cmim w=60u l=60u
+xrdd2  ddamp2  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd3  DVDD   ddamp3  cap_cmim w=60u l=60u
+xrdd3  ddamp3  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd4  DVDD   ddamp4  cap_cmim w=60u l=60u
+xrdd4  ddamp4  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd5  DVDD   ddamp5  cap_cmim w=60u l=60u
+xrdd5  ddamp5  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd6  DVDD   ddamp6  cap_cmim w=60u l=60u
+xrdd6  ddamp6  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd7  DVDD   ddamp7  cap_cmim w=60u l=60u
+xrdd7  ddamp7  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd8  DVDD   ddamp8  cap_cmim w=60u l=60u
+xrdd8  ddamp8  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd9  DVDD   ddamp9  cap_cmim w=60u l=60u
+xrdd9  ddamp9  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd10 DVDD   ddamp10 cap_cmim w=60u l=60u
+xrdd10 ddamp10 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd11 DVDD   ddamp11 cap_cmim w=60u l=60u
+xrdd11 ddamp11 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd12 DVDD   ddamp12 cap_cmim w=60u l=60u
+xrdd12 ddamp12 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd13 DVDD   ddamp13 cap_cmim w=60u l=60u
+xrdd13 ddamp13 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd14 DVDD   ddamp14 cap_cmim w=60u l=60u
+xrdd14 ddamp14 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd15 DVDD   ddamp15 cap_cmim w=60u l=60u
+xrdd15 ddamp15 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcdd16 DVDD   ddamp16 cap_cmim w=60u l=60u
+xrdd16 ddamp16 VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+
+xcda1  AVDD   adamp1  cap_cmim w=60u l=60u
+xrda1  adamp1  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda2  AVDD   adamp2  cap_cmim w=60u l=60u
+xrda2  adamp2  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda3  AVDD   adamp3  cap_cmim w=60u l=60u
+xrda3  adamp3  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda4  AVDD   adamp4  cap_cmim w=60u l=60u
+xrda4  adamp4  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda5  AVDD   adamp5  cap_cmim w=60u l=60u
+xrda5  adamp5  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda6  AVDD   adamp6  cap_cmim w=60u l=60u
+xrda6  adamp6  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda7  AVDD   adamp7  cap_cmim w=60u l=60u
+xrda7  adamp7  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
+xcda8  AVDD   adamp8  cap_cmim w=60u l=60u
+xrda8  adamp8  VSS   VSS    rppd   w=10u  l=0.65u  b=0   $ 23.9 ohm, simulated
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

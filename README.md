@@ -1,0 +1,97 @@
+# apasync
+
+apasync is a 6-bit, 2 GS/s two-way interleaved current-steering DAC for the
+transmit equalizer of an optical-link SerDes on IHP SG13G2. Two 1 GS/s
+sub-DACs are interleaved by an output commutator whose two phases are
+re-timed on the same rising edge of the 2 GHz master clock by a
+synchronizing gate array, so only one synchronizing gate and one last buffer
+per phase can add skew. The headline figure is the interleaving image at
+fs/2 - fout, which must stay at or below -40 dBc.
+
+The design is hand-written SPICE on sg13_lv devices for a supply of 1.08 V
+to 1.32 V and 0 °C to 100 °C.
+
+## 1 Block diagram
+
+The signal path is shown below.
+
+```
+ CK 2 GHz ─┬─► divider ──► (enables) ─┐
+           └──── CK trunk ────────────► synchronizing array ─► last buffers ─► PHA, PHB (CVDD)
+                                                                   │
+                                         word clocks CKA, CKB, CKD ◄┘ (DVDD buffers)
+ DA[5:0] ─► input register (CKA) ─► 3-to-7 decoder ─► retiming register (CKA) ─► drivers ─► cells ─┐ sub-DAC A
+ DB[5:0] ─► input register (CKA) ─► 3-to-7 decoder ─► retiming register (CKB) ─► drivers ─► cells ─┤ sub-DAC B
+ IREF ─► shared bias (VBN, VBC to both sub-DACs and the keep-alive cells)                          │
+                                                commutator (8 switches) ◄──────────────────────────┘
+                                OUTP/OUTN (50 Ω on die) ◄──┴──► DUMPP/DUMPN (25 Ω replica loads)
+```
+
+Each block is one subcircuit in `spice/`. The blocks are listed in the
+following table.
+
+| Block              | File                        | Contents                                                    |
+|--------------------|-----------------------------|-------------------------------------------------------------|
+| `apasync_bias`     | `spice/apasync_bias.sp`     | cascoded NMOS reference for VBN and VBC                     |
+| `apasync_cell`     | `spice/apasync_cell.sp`     | one 127 µA unit source with its cascode                     |
+| `apasync_switch`   | `spice/apasync_switch.sp`   | NMOS switch pair with an interlocked driver                 |
+| `apasync_decoder`  | `spice/apasync_decoder.sp`  | static CMOS 3-to-7 decoder, delay-matched binary bits       |
+| `apasync_register` | `spice/apasync_register.sp` | static master-slave flip-flop                               |
+| `apasync_subdac`   | `spice/apasync_subdac.sp`   | 7 unary cells of 8 units, binary 4, 2, 1, registers         |
+| `apasync_mux`      | `spice/apasync_mux.sp`      | divider, synchronizing array, last buffers, commutator      |
+| `apasync_load`     | `spice/apasync_load.sp`     | 50 Ω terminations and 25 Ω replica loads                    |
+| `apasync`          | `spice/apasync.sp`          | top level, keep-alive cells, on-die decoupling              |
+
+## 2 Data interface
+
+Both input registers capture on the rising edge of CKA, which is in phase
+with the CKD output. The data source launches a word on the rising edge of
+CKD and it is captured one CKD period later. The word captured on one edge
+carries the even sample x[2n] in DA and the odd sample x[2n-1] that
+precedes it in DB. Sub-DAC B drives the output 1.0 ns after the capture
+edge and sub-DAC A 1.5 ns after it, each for 500 ps.
+
+| Parameter                                  | Value                 |
+|--------------------------------------------|-----------------------|
+| capture edge of DA and DB                  | CKA rising, in phase with CKD |
+| launch delay after CKD, benches            | 0.3 ns to 0.7 ns      |
+| latency, capture to output window, DB      | 1.0 ns                |
+| latency, capture to output window, DA      | 1.5 ns                |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Use
+
+Two commands set up and run everything on a fresh machine of this project's
+kind. The main job plays the 0.9 GHz sine sequence through the whole circuit
+at the typical corner:
+
+    make main
+
+The tests, with the whole sign-off:
+
+    make check
+
+`make check` runs the measurement tests with pytest and then
+`signoff run` on every configuration in `signoff/`. `signoff` is a tool
+this project needs and does not contain. Its last line gives the verdict,
+and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
+failing item is listed in `signoff/pending`, which CI prints.
+
+Single benches are run while designing with
+
+    make sim BENCH=step CORNER=slow
+
+## 5 Layout of the repository
+
+| Folder          | Contents                                                    |
+|-----------------|-------------------------------------------------------------|
+| `spice/`        | the circuit, one block a file, and estimated wire loads     |
+| `benches/`      | ngspice decks, their common harness and generated stimulus  |
+| `apasync_meas/` | waveform measurements (crossings, skew, settling, linearity) |
+| `apasync_bench/`| code sequences, stimulus writer and bench post scripts      |
+| `signoff/`      | sign-off configuration, locked limits and the pending list  |
+| `tests/`        | measurement tests; `tests/cases/` holds their input files   |
+| `doc/`          | design review table, CPU time and design failure notes      |
