@@ -50,15 +50,19 @@ def step_events():
 # ------------------------------------------------------------------------------
 # Ramp
 # ------------------------------------------------------------------------------
-# A period of 63 samples is odd, so over two periods each sub-DAC plays every
-# code from 0 to 62, and the 62 to 0 wrap lands once on each sub-DAC.
-RAMP_PERIOD = 63
+# Up from 0 to 62 puts the even codes on A and the odd ones on B. The down
+# ramp from 61 starts one sample late, so A then plays the odd codes and B
+# the even ones, and each sub-DAC has played every code from 0 to 62. The
+# 62 to 0 wrap happens once from A to B and once from B to A.
+RAMP_TOP = 62
 
 
 def ramp_samples():
-    up = [k % RAMP_PERIOD for k in range(2 * RAMP_PERIOD + 2)]
-    down = [RAMP_PERIOD - 1 - (k % RAMP_PERIOD) for k in range(2 * RAMP_PERIOD)]
-    return up + down
+    up = list(range(RAMP_TOP + 1))
+    down = list(range(RAMP_TOP - 1, -1, -1))
+    wraps = [0, RAMP_TOP, 0]
+    tail = [1, 2, 3, 4, 5, 6, 7, 8]
+    return up + [0] + down + wraps + tail
 
 
 # ------------------------------------------------------------------------------

@@ -11,8 +11,8 @@
 rsrc   in     in_r   50
 xp1    mid    in_r   vdd    vdd    sg13_lv_pmos w=4u    l=0.13u
 xn1    mid    in_r   vss    vss    sg13_lv_nmos w=2u    l=0.13u
-xp2    out    mid    vdd    vdd    sg13_lv_pmos w=16u   l=0.13u
-xn2    out    mid    vss    vss    sg13_lv_nmos w=8u    l=0.13u
+xp2    out    mid    vdd    vdd    sg13_lv_pmos w=16u   l=0.13u ng=4
+xn2    out    mid    vss    vss    sg13_lv_nmos w=8u    l=0.13u ng=2
 .ends bench_driver
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,211 @@
+* ==============================================================================
+* apasync_mux.sp               phase generator and output commutator
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Inverter
+* ------------------------------------------------------------------------------
+.subckt apasync_mux_inv a y vdd vss wp=2u wn=1u l=0.13u ngp=1 ngn=1
+xp     y      a      vdd    vdd    sg13_lv_pmos w={wp}  l={l}  ng={ngp}    $ sized by the caller
+xn     y      a      vss    vss    sg13_lv_nmos w={wn}  l={l}  ng={ngn}    $ sized by the caller
+.ends apasync_mux_inv
+
+* ------------------------------------------------------------------------------
+* Clocked inverter, open while en is high
+* ------------------------------------------------------------------------------
+.subckt apasync_mux_cinv a y en enb vdd vss
+xpa    p1     a      vdd    vdd    sg13_lv_pmos w=1u    l=0.13u    $ small, drives one inverter
+xpc    y      enb    p1     vdd    sg13_lv_pmos w=1u    l=0.13u    $ as the data device
+xnc    y      en     n1     vss    sg13_lv_nmos w=0.5u  l=0.13u    $ half the pmos width
+xna    n1     a      vss    vss    sg13_lv_nmos w=0.5u  l=0.13u    $ as the clock device
+.ends apasync_mux_cinv
+
+* ------------------------------------------------------------------------------
+* Reset flip-flop, rising edge of ck
+* ------------------------------------------------------------------------------
+.subckt apasync_mux_dff d q ck cki vdd vss
+xm     d      m      cki    ck     vdd    vss    apasync_mux_cinv
+xmi    m      mb     vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u   $ internal node, minimum
+xmk    mb     m      ck     cki    vdd    vss    apasync_mux_cinv
+xs     mb     s      ck     cki    vdd    vss    apasync_mux_cinv
+xsi    s      q      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u   $ light load on the slave node
+xsk    q      s      cki    ck     vdd    vss    apasync_mux_cinv
+.ends apasync_mux_dff
+
+* ------------------------------------------------------------------------------
+* Divider input gates
+* ------------------------------------------------------------------------------
+* Both drive a master input of about 100 fF within a quarter period at the
+* cold corner.
+.subckt apasync_mux_nand a b y vdd vss
+xpa    y      a      vdd    vdd    sg13_lv_pmos w=20u   l=0.13u ng=5    $ rises the master input in time at cold
+xpb    y      b      vdd    vdd    sg13_lv_pmos w=20u   l=0.13u ng=5    $ as xpa
+xna    y      a      n1     vss    sg13_lv_nmos w=20u   l=0.13u ng=5    $ stack of two, twice the inverter width
+xnb    n1     b      vss    vss    sg13_lv_nmos w=20u   l=0.13u ng=5    $ as xna
+.ends apasync_mux_nand
+
+.subckt apasync_mux_nor a b y vdd vss
+xpa    y      a      p1     vdd    sg13_lv_pmos w=40u   l=0.13u ng=10   $ stack of two, the slow side of the divider
+xpb    p1     b      vdd    vdd    sg13_lv_pmos w=40u   l=0.13u ng=10   $ as xpa
+xna    y      a      vss    vss    sg13_lv_nmos w=8u    l=0.13u ng=2    $ single device, needs less width
+xnb    y      b      vss    vss    sg13_lv_nmos w=8u    l=0.13u ng=2    $ as xna
+.ends apasync_mux_nor
+
+* ------------------------------------------------------------------------------
+* Divider master
+* ------------------------------------------------------------------------------
+* Clocked inverter, open while ck is low, that drives the enable line of
+* one synchronizing gate directly. The weak keeper holds it while ck is high.
+.subckt apasync_mux_master a m ck cki vdd vss
+xpc    m      ck     p1     vdd    sg13_lv_pmos w=64u   l=0.13u ng=16   $ enable line carries about 130 um of gate
+xpa    p1     a      vdd    vdd    sg13_lv_pmos w=64u   l=0.13u ng=16   $ as xpc
+xnc    m      cki    n1     vss    sg13_lv_nmos w=32u   l=0.13u ng=8    $ half the pmos width
+xna    n1     a      vss    vss    sg13_lv_nmos w=32u   l=0.13u ng=8    $ as xnc
+xkf    m      mb     vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u           $ keeper sense, minimum
+xkb    mb     m      vdd    vss    apasync_mux_inv  wp=0.5u wn=0.5u l=0.3u   $ weak, the master overrides it
+.ends apasync_mux_master
+
+* ------------------------------------------------------------------------------
+* Synchronizing gate
+* ------------------------------------------------------------------------------
+* On the rising edge of ck, x falls when en is high and rises when eno, the
+* other phase's enable, is high. The clocked NAND drives the pull-up only in
+* the half period after the edge that clears x, so the pull-up never fights
+* the falling edge, and the keeper holds x in between.
+*
+* The gate is built from eight equal slices. The kit draws one length error
+* per device instance, whatever its width or finger count, so the slices
+* average the length error of the timing devices over eight or more draws.
+.subckt apasync_mux_sync_slice x q na qa en eno ck vdd vss
+xna    x      ck     na     vss    sg13_lv_nmos w=7.5u  l=0.15u ng=3    $ falls x, 0.15 um against length error
+xne    na     en     vss    vss    sg13_lv_nmos w=10u   l=0.15u ng=3    $ wider than xna, its gate is steady at the edge
+xpu1   x      q      vdd    vdd    sg13_lv_pmos w=10u   l=0.15u ng=3    $ raises x, sets the start of the phase fall
+xpu2   x      q      vdd    vdd    sg13_lv_pmos w=10u   l=0.15u ng=3    $ as xpu1, two draws for the most sensitive device
+xqn    q      ck     qa     vss    sg13_lv_nmos w=6u    l=0.15u ng=2    $ pulls down the pull-up gate, 16 x 10 um
+xqe    qa     eno    vss    vss    sg13_lv_nmos w=5u    l=0.15u ng=2    $ as xne
+.ends apasync_mux_sync_slice
+
+.subckt apasync_mux_sync x y en eno ck vdd vss
+xs1    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs2    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs3    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs4    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs5    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs6    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs7    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+xs8    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
+
+* NAND pull-up, restores q while ck is low and is not timed
+xqpc   q      ck     vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2    $ small, q has a half period to rise
+xqpe   q      eno    vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2    $ as xqpc
+
+* keeper
+xkin   x      y      vdd    vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ also drives two divider gates
+xkfb   y      x      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u           $ weak, loses to every edge
+.ends apasync_mux_sync
+
+* ------------------------------------------------------------------------------
+* Last buffer
+* ------------------------------------------------------------------------------
+* The pull-up is ten times the pull-down, so the phase rises fast and falls
+* slowly and the phases cross near the top of the swing. Sliced as the
+* synchronizing gate.
+.subckt apasync_mux_last_slice x ph vdd vss
+xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ eight give 400 um, 2.5 pF from 10 % to 90 % in 55 ps at cold
+xn     ph     x      vss    vss    sg13_lv_nmos w=5u    l=0.13u ng=2    $ slow fall, crossing above 0.92 CVDD
+.ends apasync_mux_last_slice
+
+.subckt apasync_mux_last x ph vdd vss
+xs1    x      ph     vdd    vss    apasync_mux_last_slice
+xs2    x      ph     vdd    vss    apasync_mux_last_slice
+xs3    x      ph     vdd    vss    apasync_mux_last_slice
+xs4    x      ph     vdd    vss    apasync_mux_last_slice
+xs5    x      ph     vdd    vss    apasync_mux_last_slice
+xs6    x      ph     vdd    vss    apasync_mux_last_slice
+xs7    x      ph     vdd    vss    apasync_mux_last_slice
+xs8    x      ph     vdd    vss    apasync_mux_last_slice
+.ends apasync_mux_last
+
+* ------------------------------------------------------------------------------
+* Word clock buffer
+* ------------------------------------------------------------------------------
+* Each phase sees the same input, so both paths carry the same load.
+.subckt apasync_mux_word ph ya yb dvdd vss
+xi     ph     w      dvdd   vss    apasync_mux_inv  wp=6u   wn=3u  ngp=2         $ 12 fF on the phase
+xa     w      ya     dvdd   vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ drives 0.2 pF in about 40 ps at typ
+xb     w      yb     dvdd   vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ as xa
+.ends apasync_mux_word
+
+* ------------------------------------------------------------------------------
+* Commutator switch
+* ------------------------------------------------------------------------------
+.subckt apasync_mux_switch d g s vss
+xn     d      g      s      vss    sg13_lv_nmos w=250u  l=0.13u ng=50   $ from the headroom budget, 8.5 mA at the cold corner
+.ends apasync_mux_switch
+
+* ------------------------------------------------------------------------------
+* Top
+* ------------------------------------------------------------------------------
+.subckt apasync_mux CK RSTN NAP NAN NBP NBN OUTP OUTN DUMPP DUMPN CKA CKB CKD
++ CVDD DVDD VSS
+
+* clock trunk
+xtin   CK     ckn    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4    $ 60 fF on the CK pin
+xtout  ckn    ckp    cvdd_int VSS  apasync_mux_inv  wp=96u  wn=48u ngp=24 ngn=12   $ drives both gates, about 400 fF
+xtlat  ckp    ckpb   cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2          $ small, so the masters open after the gates close
+xtm    ckn    ckm    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4    $ master pmos clocks, 128 um
+
+* reset synchronizer
+* RSTN asserts the reset at once and releases it through two flip-flops on
+* their own clock pair. The release reaches the masters just after a rising
+* edge, while they are shut, so both enables change in the same low half
+* period.
+xtr    ckp    ckr    cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ flip-flop clocks only, keeps the pair sharp
+xrs1   RSTN   rs1    ckp    ckr    cvdd_int VSS  apasync_mux_dff
+xrs2   rs1    rsq    ckp    ckr    cvdd_int VSS  apasync_mux_dff
+xrb1   rsq    rsb    cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ buffers the flip-flop output
+xrb2   rsb    rsd    cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2     $ drives the NAND input
+xrst   rsd    RSTN   rst    cvdd_int VSS  apasync_mux_nand
+xrsts  rst    rsts   cvdd_int VSS  apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2    $ two NAND inputs
+
+* divider, with the synchronizing gates as its slaves
+* EN_A follows phase B and EN_B phase A. Each y drives one NAND and one NOR,
+* one of them a dummy, so both keepers carry the same load. The masters open
+* on ckpb, one inverter after the synchronizing gates close.
+xua    yb     rsts   ua     cvdd_int VSS  apasync_mux_nand
+xub    ya     rst    ub     cvdd_int VSS  apasync_mux_nor
+xuad   ya     rsts   uad    cvdd_int VSS  apasync_mux_nand
+xubd   yb     rst    ubd    cvdd_int VSS  apasync_mux_nor
+xma    ua     ena    ckm    ckpb   cvdd_int VSS  apasync_mux_master
+xmb    ub     enb    ckm    ckpb   cvdd_int VSS  apasync_mux_master
+
+* synchronizing array and last buffers, mirrored
+xsa    xa     ya     ena    enb    ckp    cvdd_int VSS  apasync_mux_sync
+xsb    xb     yb     enb    ena    ckp    cvdd_int VSS  apasync_mux_sync
+xla    xa     pha    cvdd_int VSS  apasync_mux_last
+xlb    xb     phb    cvdd_int VSS  apasync_mux_last
+
+* word clocks, CKB rising with PHA, CKA and CKD with PHB
+xwa    pha    CKB    wdum   DVDD   VSS    apasync_mux_word
+xwb    phb    CKA    CKD    DVDD   VSS    apasync_mux_word
+xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
+
+* commutator
+xsap   OUTP   pha    NAP    VSS    apasync_mux_switch
+xsan   OUTN   pha    NAN    VSS    apasync_mux_switch
+xsbp   DUMPP  pha    NBP    VSS    apasync_mux_switch
+xsbn   DUMPN  pha    NBN    VSS    apasync_mux_switch
+xtap   OUTP   phb    NBP    VSS    apasync_mux_switch
+xtan   OUTN   phb    NBN    VSS    apasync_mux_switch
+xtbp   DUMPP  phb    NAP    VSS    apasync_mux_switch
+xtbn   DUMPN  phb    NAN    VSS    apasync_mux_switch
+
+* CVDD decoupling
+* The rail sits behind 1 ohm, which damps the 0.5 nH feed against the
+* 200 pF, so every edge starts from the same rail level.
+xrdamp CVDD   cvdd_int VSS  rppd w=200u l=0.5u b=0                    $ 1 ohm, near sqrt(L/C) of feed and decoupling
+xdec1  VSS    cvdd_int VSS  VSS    sg13_lv_nmos w=400u  l=10u  ng=40   $ 50 pF, four give 200 pF
+xdec2  VSS    cvdd_int VSS  VSS    sg13_lv_nmos w=400u  l=10u  ng=40   $ as xdec1
+xdec3  VSS    cvdd_int VSS  VSS    sg13_lv_nmos w=400u  l=10u  ng=40   $ as xdec1
+xdec4  VSS    cvdd_int VSS  VSS    sg13_lv_nmos w=400u  l=10u  ng=40   $ as xdec1
+.ends apasync_mux
