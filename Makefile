@@ -8,7 +8,7 @@ CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim signoff check clean
+.PHONY: all setup stimulus check-generated test main sim blocks signoff check clean
 
 all: check
 
@@ -47,6 +47,14 @@ main: setup
 
 sim: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Block benches of the sub-DAC at every corner, outside sign-off
+blocks: setup
+	for corner in typ slow cold fast; do \
+	  for bench in subdac subdac_static subdac_decoder; do \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -121,12 +121,13 @@ def sweep_block(endpoints=False):
     static_1.txt. The endpoint form solves codes 0 and 63 alone and writes
     static_0_0.txt, static_0_63.txt and so on.
     """
-    out = [BEGIN, "set wr_singlescale", "set wr_vecnames"]
+    out = [BEGIN, "option reltol=1e-4", "set wr_singlescale", "set wr_vecnames"]
     written = "out_v hold_v v(xdut.xmux.pha) v(xdut.xmux.phb)"
     if not endpoints:
-        out += ["foreach side 0 1", "alter vphase dc = $side", "dc vcode 0 63 0.1"]
-        out += hold_lines()
-        out += [f"wrdata static_$side.txt {written}", "end"]
+        for side in (0, 1):
+            out += [f"alter vphase dc = {side}", "dc vcode 0 63 0.1"]
+            out += hold_lines()
+            out.append(f"wrdata static_{side}.txt {written}")
     else:
         for side in (0, 1):
             out.append(f"alter vphase dc = {side}")
