@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window, log_value, read_full_scales
+from apasync_bench.alignment import FIRST_SAMPLE_WINDOW, first_sample_window, log_value, read_full_scales
 from apasync_bench.runlog import run_folder, supply
 from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
@@ -87,8 +87,9 @@ def figures(folder, dvdd):
     result["node_min_v"] = float(min(np.min(node) for node in nodes))
 
     # timing from CK
+    # from CK edges after the divider has started
     ck_edges = level_crossings(time, record.column("v(ck)"), 0.5 * dvdd, "rising")
-    ck_edges = ck_edges[ck_edges > MARGIN_START]
+    ck_edges = ck_edges[ck_edges > crossings.time[first - FIRST_SAMPLE_WINDOW]]
     delays = []
     for edge in ck_edges:
         following = crossings.time[crossings.time > edge]

@@ -125,7 +125,7 @@ def sweep_block(endpoints=False):
     written = "out_v hold_v v(xdut.xmux.pha) v(xdut.xmux.phb)"
     if not endpoints:
         for side in (0, 1):
-            out += [f"alter vphase dc = {side}", "dc vcode 0 63 0.1"]
+            out += [f"alter vphase dc = {side}", "dc vcode 0 63.05 0.1"]
             out += hold_lines()
             out.append(f"wrdata static_{side}.txt {written}")
     else:

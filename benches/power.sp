@@ -10,23 +10,23 @@ apasync power at 2 GS/s
 .include stimulus/sine.sp
 .include ../spice/apasync.sp
 
-* Word n leaves the data source at tcap0 - 1 ns + n ns plus the front
-* end's launch delay, taken at its slow end at low supply and its fast end
-* at high supply. tcap0 - 1 ns is the typical time of the CKD edge that
-* launches word 0; the post script measures the launch-to-capture time.
-.param tck0=200p trst=2.1n tcap0=5.14n
+* The data source offers word n from n ns plus 3.39 ns, midway between the
+* CKD edges of either divider phase at every corner, and launches it on CKD
+* after the front end's delay, taken at its slow end at low supply and its
+* fast end at high supply. The post script measures launch to capture.
+.param tck0=200p trst=1.85n
 .param launch_delay={dvdd < 1.15 ? 0.7n : (dvdd > 1.25 ? 0.3n : 0.5n)}
 .param run_clock=1
 vcode  code   0      0
 
-xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code dvdd_src 0 stim_sine
-+      launch={tcap0 - 1n + launch_delay}
+xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code CKD dvdd_src 0 stim_sine
++      offer=3.39n
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
-tran 2p 41n
+tran 20p 41n
 let start = 10n
 let stop = 40n
 

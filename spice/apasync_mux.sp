@@ -131,9 +131,9 @@ xs8    x      ph     vdd    vss    apasync_mux_last_slice
 * ------------------------------------------------------------------------------
 * Each phase sees the same input, so both paths carry the same load.
 .subckt apasync_mux_word ph ya yb dvdd vss
-xi     ph     w      dvdd   vss    apasync_mux_inv  wp=6u   wn=3u  ngp=2         $ 12 fF on the phase
-xa     w      ya     dvdd   vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ drives 0.2 pF in about 40 ps at typ
-xb     w      yb     dvdd   vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ as xa
+xi     ph     w      dvdd   vss    apasync_mux_inv  wp=12u  wn=6u  ngp=2         $ 24 fF on the phase, 1 % of its load
+xa     w      ya     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4   $ 22 registers on CKA in about 30 ps at typ
+xb     w      yb     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4   $ as xa
 .ends apasync_mux_word
 
 * ------------------------------------------------------------------------------
