@@ -60,7 +60,30 @@ edge and sub-DAC A 1.5 ns after it, each for 500 ps.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from single benches run with
+`signoff sim signoff/apasync.toml BENCH --corner CORNER` on 2026-12-22, on
+the schematic with estimated wire loads. Skew is the worst of 10 mismatch
+samples; at typ, cold and fast it was taken before the word clock drivers
+of `apasync_mux` were enlarged, at slow after. Every other figure is one
+run without mismatch. The rows that are
+not met, and the parts not built yet, stand in `signoff/pending`.
+
+| Row (limit)                       | typ        | slow        | cold        | fast       | Source    |
+|-----------------------------------|------------|-------------|-------------|------------|-----------|
+| Full-scale current (7.84 to 8.16 mA) | 7.98 mA | 7.88 mA     | 7.90 mA     | 8.02 mA    | schematic |
+| Differential swing (0.36 to 0.44 V)  | 0.401 V | 0.416 V     | 0.414 V     | 0.382 V    | schematic |
+| Settling to 0.5 LSB (400 ps)      | 285 ps     | not settled | not settled | 230 ps     | schematic |
+| Ramp error (0.5 LSB)              | 0.56 LSB   |             |             |            | schematic |
+| Phase skew (2 ps), worst of 10    | 0.51 ps    | 1.27 ps     | 0.72 ps     | 0.37 ps    | schematic |
+| Power at 2 GS/s (60 mW)           | 34.3 mW    |             |             |            | schematic |
+| CK to phase crossing              | 187 ps     | 286 ps      | 282 ps      | 132 ps     | schematic |
+| Phase crossing / CVDD             | 0.937      | 0.927       | 0.940       | 0.932      | schematic |
+
+INL, DNL and the full-scale mismatch are judged over 30 mismatch samples by
+`signoff run`; image, SFDR and the model agreement wait for the
+real-number model. Settling at slow and cold misses because the dumped
+sub-DAC's switch gates move about 420 ps after the crossing that dumps it,
+which leaves under 80 ps before that sub-DAC joins the output.
 
 ## 4 Use
 
