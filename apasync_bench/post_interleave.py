@@ -5,8 +5,7 @@
 
 import sys
 
-from apasync_bench.runlog import run_folder
-from apasync_meas.errors import MeasError
+from apasync_bench.runlog import report
 from apasync_meas.skew import skew
 from apasync_meas.wrdata import read_wrdata
 
@@ -20,16 +19,5 @@ def figures(folder):
     return {"skew_ps": abs(value) * 1e12, "skew_signed_ps": value * 1e12}
 
 
-def main():
-    try:
-        result = figures(run_folder())
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(figures))

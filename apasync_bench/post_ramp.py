@@ -8,9 +8,8 @@ import sys
 import numpy as np
 
 from apasync_bench.alignment import first_sample_window, read_static
-from apasync_bench.runlog import run_folder, supply
+from apasync_bench.runlog import report, supply
 from apasync_bench.sequences import ramp_samples
-from apasync_meas.errors import MeasError
 from apasync_meas.linearity import full_scale
 from apasync_meas.ramp import ramp_errors
 from apasync_meas.wrdata import read_wrdata
@@ -33,16 +32,5 @@ def figures(folder, dvdd):
             "launch_to_capture_ps": setup * 1e12}
 
 
-def main():
-    try:
-        result = figures(run_folder(), supply())
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(lambda folder: figures(folder, supply())))

@@ -6,8 +6,7 @@
 import sys
 
 from apasync_bench.alignment import read_static
-from apasync_bench.runlog import run_folder, supply
-from apasync_meas.errors import MeasError
+from apasync_bench.runlog import report, supply
 from apasync_meas.linearity import full_scale_mismatch, linearity
 
 
@@ -22,16 +21,5 @@ def figures(folder, dvdd):
     return result
 
 
-def main():
-    try:
-        result = figures(run_folder(), supply())
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(lambda folder: figures(folder, supply())))

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from apasync_bench.alignment import FIRST_SAMPLE_WINDOW, first_sample_window, log_value, read_full_scales
-from apasync_bench.runlog import run_folder, supply
+from apasync_bench.runlog import report, supply
 from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
@@ -119,16 +119,5 @@ def figures(folder, dvdd):
     return result
 
 
-def main():
-    try:
-        result = figures(run_folder(), supply())
-    except MeasError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(lambda folder: figures(folder, supply())))
