@@ -121,7 +121,7 @@ def sweep_block(endpoints=False):
     static_1.txt. The endpoint form solves codes 0 and 63 alone and writes
     static_0_0.txt, static_0_63.txt and so on.
     """
-    out = [BEGIN, "option reltol=1e-4", "set wr_singlescale", "set wr_vecnames"]
+    out = [BEGIN, "option reltol=1e-4 itl1=500 itl2=200", "set wr_singlescale", "set wr_vecnames"]
     written = "out_v hold_v v(xdut.xmux.pha) v(xdut.xmux.phb)"
     if not endpoints:
         for side in (0, 1):

@@ -133,7 +133,8 @@ comes with a part that is not built yet (those parts stand in
      - Both input registers capture on CKA, the edge in phase with CKD.
        DB carries the odd sample that precedes DA's even sample, and
        sub-DAC B's decoder has the 500 ps from CKA to CKB.
-     - ``step`` and ``ramp`` launch the data 0.7 ns after the CKD edge at
-       low supply and 0.3 ns at high supply. The front end's output
-       constraints come with the front end.
+     - ``step`` and ``ramp`` print the launch-to-capture time of the word
+       that the post script aligns on. Runs with the front end's own slow
+       and fast launch delays, and its output constraints, come with the
+       front end.
      - partly
