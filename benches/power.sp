@@ -10,16 +10,17 @@ apasync power at 2 GS/s
 .include stimulus/sine.sp
 .include ../spice/apasync.sp
 
-* The data source drives word n from n ns plus 3.39 ns. The divider starts
+* The data source drives word n from n ns plus 4.39 ns. The divider starts
 * one CK period later at slow and cold than at typical and fast, so the CKD
-* edges fall near x.1 or x.6 ns depending on corner; changes at x.39 ns stay
-* clear of either, and the post script prints the launch-to-capture time.
+* edges fall near x.1 or x.8 ns depending on corner; changes at x.39 ns stay
+* clear of either. Word 0 is launched after the divider has started at every
+* corner, and the post script prints the launch-to-capture time.
 .param tck0=200p trst=1.85n
 .param run_clock=1
 vcode  code   0      0
 
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code dvdd_src 0 stim_sine
-+      offer=3.39n
++      offer=4.39n
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ edge and sub-DAC A 1.5 ns after it, each for 500 ps.
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
 | capture edge of DA and DB                  | CKA rising, in phase with CKD |
-| data change in the benches                 | 3.39 ns + n ns, between CKD edges of either divider phase |
+| data change in the benches                 | 4.39 ns + n ns, between CKD edges of either divider phase |
 | latency, capture to output window, DB      | 1.0 ns                |
 | latency, capture to output window, DA      | 1.5 ns                |
 
