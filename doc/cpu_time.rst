@@ -23,12 +23,12 @@ sample each. The table below lists them in core-minutes.
      - Runs in ``signoff run``
      - Core-minutes in ``signoff run``
    * - static (two sweeps of 631 points)
-     - 1.9
+     - 1.9 to 7.3
      -
      -
      -
      - 30
-     - 58
+     - about 200
    * - step (four operating points, 28 ns)
      - 6.3
      - 5.5
@@ -57,6 +57,12 @@ sample each. The table below lists them in core-minutes.
      - 0.35
      - 40
      - 14
+
+The static sweep took 1.9 minutes without mismatch and alone on the
+machine. With mismatch, in ``signoff run`` beside seven other runs, one
+sample took 7.3 minutes, because many sweep points fall back to gmin
+stepping. The whole ``signoff run`` then takes about 70 minutes on 8 cores,
+over the 30 minutes aimed at.
 
 The plan capped every run at 10 minutes. The ramp misses that cap: its
 78 ns transient of the whole circuit took 21 minutes at typical, and it
