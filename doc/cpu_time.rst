@@ -61,8 +61,11 @@ sample each. The table below lists them in core-minutes.
 The static sweep took 1.9 minutes without mismatch and alone on the
 machine. With mismatch, in ``signoff run`` beside seven other runs, one
 sample took 7.3 minutes, because many sweep points fall back to gmin
-stepping. The whole ``signoff run`` then takes about 70 minutes on 8 cores,
-over the 30 minutes aimed at.
+stepping; most samples ran past 20 minutes and one fell back to a transient
+operating point. Each static sample is therefore stopped after 10 minutes
+and the linearity rows stand in ``signoff/pending``. The whole
+``signoff run`` is planned at about 80 minutes on 8 cores, over the 30
+minutes aimed at.
 
 The plan capped every run at 10 minutes. The ramp misses that cap: its
 78 ns transient of the whole circuit took 21 minutes at typical, and it

@@ -79,9 +79,12 @@ not met, and the parts not built yet, stand in `signoff/pending`.
 | CK to phase crossing              | 187 ps     | 286 ps      | 282 ps      | 132 ps     | schematic |
 | Phase crossing / CVDD             | 0.937      | 0.927       | 0.940       | 0.932      | schematic |
 
-INL, DNL and the full-scale mismatch are judged over 30 mismatch samples by
-`signoff run`; image, SFDR and the model agreement wait for the
-real-number model. Settling at slow and cold misses because the dumped
+INL, DNL and the full-scale mismatch are judged over 30 mismatch samples.
+One sample, from `signoff run` on a clean clone on 2026-12-22, gave INL
+0.018 LSB (A) and 0.016 LSB (B), DNL 0.017 and 0.010 LSB and a full-scale
+mismatch of 0.040 %. The other samples' DC sweeps fell back to gmin stepping
+and did not finish, so these rows are pending. Image, SFDR and the model
+agreement wait for the real-number model. Settling at slow and cold misses because the dumped
 sub-DAC's switch gates move about 420 ps after the crossing that dumps it,
 which leaves under 80 ps before that sub-DAC joins the output.
 
