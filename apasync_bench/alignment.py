@@ -40,7 +40,7 @@ def read_sweep(path, side, dvdd, codes=tuple(range(CODES))):
 
     worst = float(np.max(hold))
     if worst > HOLD_LIMIT_V:
-        code = int(np.argmax(hold))
+        code = int(found[np.argmax(hold)])
         raise MeasError(f"{path}: the holds carry {worst * 1e3:.2f} mV at code {code}, "
                         "so a register or the phase did not hold its level by itself")
 
