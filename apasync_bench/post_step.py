@@ -77,8 +77,8 @@ def figures(folder, dvdd):
     unit = []
     cascode = []
     for subdac in ("a", "b"):
-        tail = record.column(f"v(xdut.xsub{subdac}.xcell_therm1_1.tail)")[late]
-        common = record.column(f"v(xdut.xsub{subdac}.tail_therm1)")[late]
+        tail = record.column(f"v(xdut.xsub{subdac}.xarray.xcell_therm1_1.tail)")[late]
+        common = record.column(f"v(xdut.xsub{subdac}.xarray.tail_therm1)")[late]
         unit.append(np.min(tail))
         cascode.append(np.min(common - tail))
     nodes = [record.column(f"v(xdut.n{name})")[late] for name in ("ap", "an", "bp", "bn")]
@@ -101,8 +101,8 @@ def figures(folder, dvdd):
 
     # switch gates of each sub-DAC after the crossing that dumps it
     for subdac, opener_direction in (("a", -1), ("b", 1)):
-        gates = signal_crossings(time, record.column(f"v(xdut.xsub{subdac}.xswitch_therm1.gatep)"),
-                                 record.column(f"v(xdut.xsub{subdac}.xswitch_therm1.gaten)"))
+        gates = signal_crossings(time, record.column(f"v(xdut.xsub{subdac}.xarray.xswitch_therm1.gatep)"),
+                                 record.column(f"v(xdut.xsub{subdac}.xarray.xswitch_therm1.gaten)"))
         after_dump = []
         before_connect = []
         for instant in gates.time[gates.time > MARGIN_START]:

@@ -131,8 +131,8 @@ xloadsrc loadtail  vbn    0      0     sg13_lv_nmos w=160u l=2.5u ng=33 m=71  ; 
 .control
 set num_threads=1
 save i(vmeasp) v(nodep) v(noden) v(dvdd) v(cki) v(ckr) v(vbn) v(vbc)
-+ v(xdut.tail_therm1) v(xdut.xcell_therm1_1.tail)
-+ v(xdut.xswitch_therm1.gatep) v(xdut.xswitch_therm1.gaten)
++ v(xdut.xarray.tail_therm1) v(xdut.xarray.xcell_therm1_1.tail)
++ v(xdut.xarray.xswitch_therm1.gatep) v(xdut.xarray.xswitch_therm1.gaten)
 + v(xdut.therm1) v(xdut.therm7) v(xdut.lsb0)
 + v(xdut.xretime_therm1.master) v(xdut.xretime_therm7.master)
 + v(xdut.xretime_lsb0.master)
@@ -177,8 +177,8 @@ let codeerror = vecmax(abs(error))
 echo "code_error_lsb = $&codeerror"
 
 * headroom at full scale and across both steps
-let vsource = v(xdut.xcell_therm1_1.tail)
-let vcascode = v(xdut.tail_therm1) - v(xdut.xcell_therm1_1.tail)
+let vsource = v(xdut.xarray.xcell_therm1_1.tail)
+let vcascode = v(xdut.xarray.tail_therm1) - v(xdut.xarray.xcell_therm1_1.tail)
 meas tran nodefs find v(nodep) at=4.95n > /dev/null
 meas tran srcfs find vsource at=4.95n > /dev/null
 meas tran casfs find vcascode at=4.95n > /dev/null
@@ -197,25 +197,25 @@ echo "vds_source_worst_margin_v = $&srcminmargin"
 echo "vds_cascode_worst_margin_v = $&casminmargin"
 
 * common-source dip below both settled levels
-meas tran csup0 find v(xdut.tail_therm1) at=2.95n > /dev/null
-meas tran csup1 find v(xdut.tail_therm1) at=3.95n > /dev/null
-meas tran csupmin min v(xdut.tail_therm1) from=3.0n to=3.9n > /dev/null
-meas tran csdn0 find v(xdut.tail_therm1) at=4.95n > /dev/null
-meas tran csdn1 find v(xdut.tail_therm1) at=5.95n > /dev/null
-meas tran csdnmin min v(xdut.tail_therm1) from=5.0n to=5.9n > /dev/null
+meas tran csup0 find v(xdut.xarray.tail_therm1) at=2.95n > /dev/null
+meas tran csup1 find v(xdut.xarray.tail_therm1) at=3.95n > /dev/null
+meas tran csupmin min v(xdut.xarray.tail_therm1) from=3.0n to=3.9n > /dev/null
+meas tran csdn0 find v(xdut.xarray.tail_therm1) at=4.95n > /dev/null
+meas tran csdn1 find v(xdut.xarray.tail_therm1) at=5.95n > /dev/null
+meas tran csdnmin min v(xdut.xarray.tail_therm1) from=5.0n to=5.9n > /dev/null
 let dipup = (min(csup0, csup1) - csupmin)*1000
 let dipdn = (min(csdn0, csdn1) - csdnmin)*1000
 let dip = max(dipup, dipdn)
 echo "cs_dip_mv = $&dip"
 
 * CKR to the crossing of the switch gates
-let gatediff = v(xdut.xswitch_therm1.gatep) - v(xdut.xswitch_therm1.gaten)
+let gatediff = v(xdut.xarray.xswitch_therm1.gatep) - v(xdut.xarray.xswitch_therm1.gaten)
 meas tran ckrup when v(ckr)=half rise=1 td=2.9n > /dev/null
 meas tran gateup when gatediff=0 cross=1 td=2.9n > /dev/null
-meas tran crossup find v(xdut.xswitch_therm1.gatep) at=gateup > /dev/null
+meas tran crossup find v(xdut.xarray.xswitch_therm1.gatep) at=gateup > /dev/null
 meas tran ckrdn when v(ckr)=half rise=1 td=4.9n > /dev/null
 meas tran gatedn when gatediff=0 cross=1 td=4.9n > /dev/null
-meas tran crossdn find v(xdut.xswitch_therm1.gatep) at=gatedn > /dev/null
+meas tran crossdn find v(xdut.xarray.xswitch_therm1.gatep) at=gatedn > /dev/null
 let clkgate = max(gateup - ckrup, gatedn - ckrdn)*1e12
 let crossing = min(crossup, crossdn)
 echo "clk_to_gate_ps = $&clkgate"

@@ -2,6 +2,8 @@
 * apasync_mux.sp               phase generator and output commutator
 * ==============================================================================
 
+.include apasync_commutator.sp
+
 * ------------------------------------------------------------------------------
 * Inverter
 * ------------------------------------------------------------------------------
@@ -136,12 +138,6 @@ xa     w      ya     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4  
 xb     w      yb     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4   $ as xa
 .ends apasync_mux_word
 
-* ------------------------------------------------------------------------------
-* Commutator switch
-* ------------------------------------------------------------------------------
-.subckt apasync_mux_switch d g s vss
-xn     d      g      s      vss    sg13_lv_nmos w=250u  l=0.13u ng=50   $ from the headroom budget, 8.5 mA at the cold corner
-.ends apasync_mux_switch
 
 * ------------------------------------------------------------------------------
 * Top
@@ -191,14 +187,8 @@ xwb    phb    CKA    CKD    DVDD   VSS    apasync_mux_word
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
 
 * commutator
-xsap   OUTP   pha    NAP    VSS    apasync_mux_switch
-xsan   OUTN   pha    NAN    VSS    apasync_mux_switch
-xsbp   DUMPP  pha    NBP    VSS    apasync_mux_switch
-xsbn   DUMPN  pha    NBN    VSS    apasync_mux_switch
-xtap   OUTP   phb    NBP    VSS    apasync_mux_switch
-xtan   OUTN   phb    NBN    VSS    apasync_mux_switch
-xtbp   DUMPP  phb    NAP    VSS    apasync_mux_switch
-xtbn   DUMPN  phb    NAN    VSS    apasync_mux_switch
+xcomm  pha    phb    NAP    NAN    NBP    NBN    OUTP   OUTN   DUMPP  DUMPN  VSS
++      apasync_commutator
 
 * CVDD decoupling
 * The rail sits behind 1 ohm, which damps the 0.5 nH feed against the

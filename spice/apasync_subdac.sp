@@ -2,6 +2,8 @@
 * apasync_subdac.sp            1 GS/s sub-DAC, 3 unary and 3 binary bits
 * ==============================================================================
 
+.include apasync_array.sp
+
 .subckt apasync_subdac D5 D4 D3 D2 D1 D0 CKI CKR NODEP NODEN VBN VBC DVDD VSS
 
 * ------------------------------------------------------------------------------
@@ -36,93 +38,12 @@ xretime_lsb1    lsb1   CKR    on_lsb1      off_lsb1     DVDD VSS apasync_registe
 xretime_lsb0    lsb0   CKR    on_lsb0      off_lsb0     DVDD VSS apasync_register
 
 * ------------------------------------------------------------------------------
-* Switches
+* Cells and switches
 * ------------------------------------------------------------------------------
-xswitch_therm1  on_therm1    off_therm1   tail_therm1  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm2  on_therm2    off_therm2   tail_therm2  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm3  on_therm3    off_therm3   tail_therm3  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm4  on_therm4    off_therm4   tail_therm4  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm5  on_therm5    off_therm5   tail_therm5  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm6  on_therm6    off_therm6   tail_therm6  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_therm7  on_therm7    off_therm7   tail_therm7  NODEP NODEN DVDD VSS apasync_switch units=8
-xswitch_lsb2    on_lsb2      off_lsb2     tail_lsb2    NODEP NODEN DVDD VSS apasync_switch units=4
-xswitch_lsb1    on_lsb1      off_lsb1     tail_lsb1    NODEP NODEN DVDD VSS apasync_switch units=2
-xswitch_lsb0    on_lsb0      off_lsb0     tail_lsb0    NODEP NODEN DVDD VSS apasync_switch units=1
-
-* ------------------------------------------------------------------------------
-* Unit cells
-* ------------------------------------------------------------------------------
-xcell_therm1_1  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_2  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_3  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_4  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_5  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_6  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_7  tail_therm1  VBN VBC VSS apasync_cell
-xcell_therm1_8  tail_therm1  VBN VBC VSS apasync_cell
-
-xcell_therm2_1  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_2  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_3  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_4  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_5  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_6  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_7  tail_therm2  VBN VBC VSS apasync_cell
-xcell_therm2_8  tail_therm2  VBN VBC VSS apasync_cell
-
-xcell_therm3_1  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_2  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_3  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_4  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_5  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_6  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_7  tail_therm3  VBN VBC VSS apasync_cell
-xcell_therm3_8  tail_therm3  VBN VBC VSS apasync_cell
-
-xcell_therm4_1  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_2  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_3  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_4  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_5  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_6  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_7  tail_therm4  VBN VBC VSS apasync_cell
-xcell_therm4_8  tail_therm4  VBN VBC VSS apasync_cell
-
-xcell_therm5_1  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_2  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_3  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_4  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_5  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_6  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_7  tail_therm5  VBN VBC VSS apasync_cell
-xcell_therm5_8  tail_therm5  VBN VBC VSS apasync_cell
-
-xcell_therm6_1  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_2  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_3  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_4  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_5  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_6  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_7  tail_therm6  VBN VBC VSS apasync_cell
-xcell_therm6_8  tail_therm6  VBN VBC VSS apasync_cell
-
-xcell_therm7_1  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_2  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_3  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_4  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_5  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_6  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_7  tail_therm7  VBN VBC VSS apasync_cell
-xcell_therm7_8  tail_therm7  VBN VBC VSS apasync_cell
-
-xcell_lsb2_1    tail_lsb2    VBN VBC VSS apasync_cell
-xcell_lsb2_2    tail_lsb2    VBN VBC VSS apasync_cell
-xcell_lsb2_3    tail_lsb2    VBN VBC VSS apasync_cell
-xcell_lsb2_4    tail_lsb2    VBN VBC VSS apasync_cell
-
-xcell_lsb1_1    tail_lsb1    VBN VBC VSS apasync_cell
-xcell_lsb1_2    tail_lsb1    VBN VBC VSS apasync_cell
-
-xcell_lsb0_1    tail_lsb0    VBN VBC VSS apasync_cell
+xarray
++ on_therm1 off_therm1 on_therm2 off_therm2 on_therm3 off_therm3 on_therm4 off_therm4
++ on_therm5 off_therm5 on_therm6 off_therm6 on_therm7 off_therm7 on_lsb2 off_lsb2
++ on_lsb1 off_lsb1 on_lsb0 off_lsb0
++ NODEP NODEN VBN VBC DVDD VSS apasync_array
 
 .ends apasync_subdac
