@@ -13,9 +13,12 @@ from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
 from apasync_meas.settle import settle_time
+from apasync_meas.timing import highest_above, node_error_at_connect, stage_delays
 from apasync_meas.wrdata import read_wrdata
 
 SETTLED = range(3, 7)
+FULL_SCALE_CODE = 63
+NODES = {"a": ("nap", "nan"), "b": ("nbp", "nbn")}
 PROBE_A = 1e-3
 MARGIN_START = 3e-9
 
@@ -99,23 +102,57 @@ def figures(folder, dvdd):
         raise MeasError("no CK edge followed by a phase crossing")
     result["ck_to_cross_ps"] = float(np.max(delays)) * 1e12
 
-    # switch gates of each sub-DAC after the crossing that dumps it
-    for subdac, opener_direction in (("a", -1), ("b", 1)):
-        gates = signal_crossings(time, record.column(f"v(xdut.xsub{subdac}.xarray.xswitch_therm1.gatep)"),
-                                 record.column(f"v(xdut.xsub{subdac}.xarray.xswitch_therm1.gaten)"))
-        after_dump = []
-        before_connect = []
-        for instant in gates.time[gates.time > MARGIN_START]:
-            earlier = crossings.time < instant
-            dumps = crossings.time[earlier & (crossings.direction == opener_direction)]
-            connects = crossings.time[~earlier & (crossings.direction == -opener_direction)]
-            if dumps.size and connects.size:
-                after_dump.append(instant - dumps[-1])
-                before_connect.append(connects[0] - instant)
-        if not after_dump:
-            raise MeasError(f"sub-DAC {subdac.upper()}'s switch gates never moved")
-        result[f"cross_to_gate_{subdac}_ps"] = float(np.max(after_dump)) * 1e12
-        result[f"gate_to_connect_{subdac}_ps"] = float(np.min(before_connect)) * 1e12
+    # retiming stages of each sub-DAC behind the crossing that dumps it
+    for subdac, clock, dump_direction in (("a", "cka", -1), ("b", "ckb", 1)):
+        column = lambda name: record.column(f"v(xdut.xsub{subdac}.{name})")
+        gates = signal_crossings(time, column("xarray.xswitch_therm1.gatep"),
+                                 column("xarray.xswitch_therm1.gaten")).time
+        registers = signal_crossings(time, column("on_therm1"), column("off_therm1")).time
+        clocks = level_crossings(time, record.column(f"v(xdut.{clock})"), 0.5 * dvdd, "rising")
+        dumps = crossings.time[crossings.direction == dump_direction]
+        word, register, driver, total = stage_delays(
+            gates[gates > MARGIN_START], registers, clocks, dumps)
+        result[f"word_{subdac}_ps"] = float(np.max(word)) * 1e12
+        result[f"register_{subdac}_ps"] = float(np.max(register)) * 1e12
+        result[f"driver_{subdac}_ps"] = float(np.max(driver)) * 1e12
+        result[f"cross_to_gate_{subdac}_ps"] = float(np.max(total)) * 1e12
+        result[f"order_margin_{subdac}_ps"] = float(np.min(total)) * 1e12
+        connects = crossings.time[crossings.direction == -dump_direction]
+        moved = gates[gates > MARGIN_START]
+        ahead = [connects[connects > instant][0] - instant for instant in moved
+                 if np.any(connects > instant)]
+        if not ahead:
+            raise MeasError(f"sub-DAC {subdac.upper()} is never connected after its gates move")
+        result[f"gate_to_connect_{subdac}_ps"] = float(np.min(ahead)) * 1e12
+
+    # sub-DAC nodes where their sub-DAC connects after each step
+    for subdac, nodes in NODES.items():
+        distances = [FULL_SCALE_CODE * node_error_at_connect(
+                         time, record.column(f"v(xdut.{node})"), crossings, first + index)
+                     for index, stepped, _ in step_events() if stepped == subdac
+                     for node in nodes]
+        result[f"node_at_connect_{subdac}_lsb"] = float(max(distances))
+
+    # conducting commutators over their windows, commutation dips included
+    late_windows = [(start, end, direction) for start, end, direction
+                    in zip(crossings.time[:-1], crossings.time[1:], crossings.direction[:-1])
+                    if start > MARGIN_START]
+    node = {name: record.column(f"v(xdut.{name})") for name in ("nap", "nan", "nbp", "nbn")}
+    drain = {"outp": outp, "outn": outn,
+             "dumpp": record.column("v(xdut.dumpp)"), "dumpn": record.column("v(xdut.dumpn)")}
+    lowest = np.inf
+    for start, end, direction in late_windows:
+        inside = (time >= start) & (time <= end)
+        on, off = ("a", "b") if direction > 0 else ("b", "a")
+        pairs = (("outp", f"n{on}p"), ("outn", f"n{on}n"), ("dumpp", f"n{off}p"), ("dumpn", f"n{off}n"))
+        for top, bottom in pairs:
+            lowest = min(lowest, float(np.min(drain[top][inside] - node[bottom][inside])))
+    result["commutator_vds_min_v"] = lowest
+
+    # phases against the CVDD pin level
+    result["phase_over_mv"] = 1e3 * highest_above(
+        time, [record.column("v(xdut.xmux.pha)"), record.column("v(xdut.xmux.phb)")],
+        dvdd, MARGIN_START)
     return result
 
 

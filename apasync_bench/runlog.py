@@ -24,10 +24,28 @@ def supply(name="DVDD"):
     return float(value)
 
 
+# ngspice's last resort when gmin and source stepping fail. The transient
+# operating point leaves latches wherever the ramp-up put them, so no figure
+# of such a run is trusted.
+TRANSIENT_OP = "Transient op started"
+
+
+def check_operating_points(folder):
+    """Fail when ngspice fell back to a transient operating point in run.log."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasError(f"{path}: no such log")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if TRANSIENT_OP in line:
+            raise MeasError(f"{path}:{number}: an operating point fell back to a transient one")
+
+
 def report(figures):
     """Print figures() of the run folder as name = number; 1 on a failure."""
     try:
-        result = figures(run_folder())
+        folder = run_folder()
+        check_operating_points(folder)
+        result = figures(folder)
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
