@@ -58,6 +58,27 @@ def ramp_errors(time, out, crossings, codes, transfer_a, transfer_b, lsb, start=
     return (np.interp(centres, time, out) - expected) / lsb
 
 
+def line_errors(time, out, crossings, codes, start=None):
+    """Signed error in LSB at each sample centre against the fitted line.
+
+    The line is the least-squares fit of the centre values over the codes,
+    and its slope is the LSB, so a code played as another shows as whole
+    LSB while a gain or offset common to both sub-DACs drops out.
+    """
+    time, out = checked_trace(time, out)
+    codes = checked_codes(codes)
+    if np.unique(codes).size < 2:
+        raise MeasError("a line needs at least two different codes")
+    centres, _ = sample_centres(crossings, start)
+    if codes.size > centres.size:
+        raise MeasError(f"{codes.size} codes given for {centres.size} complete windows")
+    values = np.interp(centres[:codes.size], time, out)
+    slope, offset = np.polyfit(codes, values, 1)
+    if slope == 0:
+        raise MeasError("the output does not follow the codes")
+    return (values - offset - slope * codes) / slope
+
+
 def ramp_error(time, out, crossings, codes, transfer_a, transfer_b, lsb, start=None):
     """Largest absolute error in LSB over the sample centres."""
     errors = ramp_errors(time, out, crossings, codes, transfer_a, transfer_b, lsb, start)

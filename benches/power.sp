@@ -3,7 +3,8 @@ apasync power at 2 GS/s
 * power.sp                     supply power playing the 0.9 GHz sine
 * ==============================================================================
 * The 0.9 GHz sequence repeats every 20 samples (10 ns). Power is the mean
-* over three repeats after the divider start and eight settling samples.
+* over three repeats after the divider start and eight settling samples. The
+* post script reads the same run at its sample centres.
 
 .include common/stimulus.sp
 .include common/harness.sp
@@ -24,7 +25,7 @@ xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code dvdd_src 0 stim_sine
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck)
+save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
 tran 20p 41n
 let start = 10n
@@ -50,6 +51,6 @@ echo "power_mw = $&power_mw"
 
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck)
+wrdata sine.txt v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 .endc
 .end

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from apasync_meas import MeasError
 from apasync_meas.phases import phase_crossings
-from apasync_meas.ramp import ramp_error, ramp_errors
+from apasync_meas.ramp import line_errors, ramp_error, ramp_errors
 from apasync_meas.synthetic import crossing_train, phase_pair
 
 PS = 1e-12
@@ -126,3 +126,52 @@ def test_tool_prints_ramp_error(tmp_path):
     done = run_tool(wave, "v(outp,outn)", "v(pha)", "v(phb)", transfer, codes, START, LSB)
     assert done.returncode != 0
     assert "two" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Errors against the fitted line
+# ------------------------------------------------------------------------------
+
+def sine_record(codes, errors_lsb, gain=1.0):
+    """Output playing codes from START on one line, with extra errors."""
+    out = np.zeros_like(TIME)
+    for index, code in enumerate(codes):
+        start, end = INSTANTS[index + 2], INSTANTS[index + 3]
+        inside = (TIME >= start) & (TIME < end)
+        centre = 0.5 * (start + end)
+        out[inside] = (gain * (-0.2 + LSB * code) + SLOPE * (TIME[inside] - centre)
+                       + errors_lsb.get(index, 0.0) * gain * LSB)
+    return out, phase_crossings(TIME, *phase_pair(TIME, INSTANTS))
+
+
+SINE = np.array([31, 58, 12, 44, 63, 2, 50, 20, 37, 0] * 4)
+
+
+def test_clean_sequence_sits_on_its_line_at_any_gain():
+    for gain in (1.0, 2.0):
+        out, crossings = sine_record(SINE, {}, gain)
+        assert np.max(np.abs(line_errors(TIME, out, crossings, SINE, START))) < 1e-6
+
+
+def test_a_missing_segment_shows_as_whole_codes():
+    out, crossings = sine_record(SINE, {7: -8.0})
+    errors = line_errors(TIME, out, crossings, SINE, START)
+    assert errors[7] == pytest.approx(-8.0, abs=0.3)
+    assert int(np.argmax(np.abs(errors))) == 7
+
+
+def test_errors_keep_their_sign_and_place_in_both_orders():
+    out, crossings = sine_record(SINE, {3: 0.6, 11: -1.2})
+    errors = line_errors(TIME, out, crossings, SINE, START)
+    assert errors[3] > 0.4 and errors[11] < -1.0
+    out, crossings = sine_record(SINE, {3: -1.2, 11: 0.6})
+    errors = line_errors(TIME, out, crossings, SINE, START)
+    assert errors[3] < -1.0 and errors[11] > 0.4
+
+
+def test_line_needs_two_codes_and_enough_windows():
+    out, crossings = sine_record(SINE, {})
+    with pytest.raises(MeasError, match="two different codes"):
+        line_errors(TIME, out, crossings, np.full(10, 5), START)
+    with pytest.raises(MeasError, match="complete windows"):
+        line_errors(TIME, out, crossings, np.zeros(200, dtype=int) + np.arange(200) % 2, START)
