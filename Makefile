@@ -25,16 +25,12 @@ setup:
 # ------------------------------------------------------------------------------
 stimulus:
 	$(PYTHON) -m apasync_bench.stimulus benches/stimulus
-	$(PYTHON) -m apasync_bench.static_hold benches
 
 # The generated files must equal what their generators write now.
 check-generated:
 	rm -rf build/generated
 	$(PYTHON) -m apasync_bench.stimulus build/generated/stimulus
-	$(PYTHON) -m apasync_bench.static_hold build/generated
 	diff -r build/generated/stimulus benches/stimulus
-	diff build/generated/common/static_hold.sp benches/common/static_hold.sp
-	for deck in static.sp step.sp ramp.sp; do diff build/generated/$$deck benches/$$deck || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -65,9 +65,9 @@ def read_full_scales(folder, dvdd):
     return tuple(scales)
 
 
-def log_value(folder, key):
-    """A value echoed into run.log as 'key value'."""
-    path = folder / "run.log"
+def log_value(folder, key, log="run.log"):
+    """A value echoed into a log as 'key value'."""
+    path = folder / log
     if not path.is_file():
         raise MeasError(f"{path}: no such log")
     pattern = re.compile(rf"^{re.escape(key)}\s+(\S+)\s*$")

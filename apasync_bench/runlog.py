@@ -30,9 +30,9 @@ def supply(name="DVDD"):
 TRANSIENT_OP = "Transient op started"
 
 
-def check_operating_points(folder):
-    """Fail when ngspice fell back to a transient operating point in run.log."""
-    path = folder / "run.log"
+def check_operating_points(folder, log="run.log"):
+    """Fail when ngspice fell back to a transient operating point in a log."""
+    path = folder / log
     if not path.is_file():
         raise MeasError(f"{path}: no such log")
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
@@ -40,11 +40,16 @@ def check_operating_points(folder):
             raise MeasError(f"{path}:{number}: an operating point fell back to a transient one")
 
 
-def report(figures):
-    """Print figures() of the run folder as name = number; 1 on a failure."""
+def report(figures, log="run.log"):
+    """Print figures() of the run folder as name = number; 1 on a failure.
+
+    The operating points of the log are checked first. A command bench
+    checks its own decks' logs and passes None.
+    """
     try:
         folder = run_folder()
-        check_operating_points(folder)
+        if log is not None:
+            check_operating_points(folder, log)
         result = figures(folder)
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)

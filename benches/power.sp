@@ -17,10 +17,8 @@ apasync power at 2 GS/s
 * clear of either. Word 0 is launched after the divider has started at every
 * corner, and the post script prints the launch-to-capture time.
 .param tck0=200p trst=1.85n
-.param run_clock=1
-vcode  code   0      0
 
-xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 code dvdd_src 0 stim_sine
+xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
 +      offer=4.39n
 
 .control

@@ -1,9 +1,8 @@
 * ==============================================================================
 * harness.sp                   whole-circuit environment of the benches
 * ==============================================================================
-* Expects the parameters tck0 (first CK edge), trst (RSTN release) and
-* run_clock (0 stops CK and holds RSTN high), and the data stimulus instance
-* from the deck. CK and RSTN swing CVDD, data DVDD.
+* Expects the parameters tck0 (first CK edge) and trst (RSTN release), and
+* the data stimulus instance from the deck. CK and RSTN swing CVDD, data DVDD.
 
 * ------------------------------------------------------------------------------
 * Supplies through their feeds
@@ -19,9 +18,9 @@ xfeedc cvdd_src CVDD   bench_supply
 * ------------------------------------------------------------------------------
 * Clock, reset and reference
 * ------------------------------------------------------------------------------
-vck    ck_src   0      pulse(0 {dvdd*run_clock} {tck0} 30p 30p 220p 500p)
+vck    ck_src   0      pulse(0 {dvdd} {tck0} 30p 30p 220p 500p)
 xdrvck ck_src   CK     cvdd_src 0 bench_driver
-vrst   rst_src  0      pwl(0 {dvdd*(1-run_clock)} {trst} {dvdd*(1-run_clock)} {trst+30p} {dvdd})
+vrst   rst_src  0      pwl(0 0 {trst} 0 {trst+30p} {dvdd})
 xdrvrs rst_src  RSTN   cvdd_src 0 bench_driver
 iref   avdd_src IREF   100u
 

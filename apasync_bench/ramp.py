@@ -1,14 +1,16 @@
 # ==============================================================================
-# post_ramp.py                 ramp error against the static transfer
+# ramp.py                      command of the ramp bench
 # ==============================================================================
-"""python3 -m apasync_bench.post_ramp: error_lsb at the sample centres."""
+"""python3 -m apasync_bench.ramp: error_lsb at the sample centres."""
 
 import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window, read_static
+from apasync_bench.alignment import first_sample_window
+from apasync_bench.decks import simulate
 from apasync_bench.runlog import report, supply
+from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
 from apasync_bench.sequences import ramp_samples
 from apasync_meas.linearity import full_scale
 from apasync_meas.ramp import ramp_errors
@@ -32,5 +34,11 @@ def figures(folder, dvdd):
             "launch_to_capture_ps": setup * 1e12}
 
 
+def command(folder):
+    simulate(folder, "static", "apasync analog path at DC", STATIC_PARTS, STATIC_OUTPUTS)
+    simulate(folder, "ramp", "apasync code ramp", ("benches/ramp.sp",), ("ramp.txt",))
+    return figures(folder, supply())
+
+
 if __name__ == "__main__":
-    sys.exit(report(lambda folder: figures(folder, supply())))
+    sys.exit(report(command, log=None))

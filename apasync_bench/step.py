@@ -1,17 +1,20 @@
 # ==============================================================================
-# post_step.py                 figures of the step bench
+# step.py                      command of the step bench
 # ==============================================================================
-"""python3 -m apasync_bench.post_step: settling, full scale, swing, margins, timing."""
+"""python3 -m apasync_bench.step: settling, full scale, swing, margins, timing."""
 
 import sys
 
 import numpy as np
 
-from apasync_bench.alignment import FIRST_SAMPLE_WINDOW, first_sample_window, log_value, read_full_scales
+from apasync_bench.alignment import FIRST_SAMPLE_WINDOW, first_sample_window, log_value
+from apasync_bench.decks import simulate
 from apasync_bench.runlog import report, supply
+from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
 from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
+from apasync_meas.linearity import full_scale
 from apasync_meas.settle import settle_time
 from apasync_meas.timing import highest_above, node_error_at_connect, stage_delays
 from apasync_meas.wrdata import read_wrdata
@@ -30,10 +33,18 @@ def settled_centre(time, signal, crossings, window):
     return float(np.mean(np.interp(centres, time, signal)))
 
 
+def simulate_step(folder):
+    """Static transfer and output resistance at DC, then the steps."""
+    simulate(folder, "static", "apasync analog path at DC",
+             STATIC_PARTS + ("benches/common/output_probe.sp",), STATIC_OUTPUTS)
+    simulate(folder, "step", "apasync full-scale step", ("benches/step.sp",), ("step.txt",))
+
+
 def figures(folder, dvdd):
-    scale_a, scale_b = read_full_scales(folder, dvdd)
-    lsb = 0.5 * (scale_a + scale_b) / 63
-    rout = (log_value(folder, "probe_off") - log_value(folder, "probe_on")) / PROBE_A
+    static_a, static_b = read_static(folder, dvdd)
+    lsb = 0.5 * (full_scale(static_a) + full_scale(static_b)) / 63
+    rout = (log_value(folder, "probe_off", "static.log")
+            - log_value(folder, "probe_on", "static.log")) / PROBE_A
     if not 1.0 < rout < 100.0:
         raise MeasError(f"output resistance {rout:.2f} ohm is not plausible")
 
@@ -156,5 +167,10 @@ def figures(folder, dvdd):
     return result
 
 
+def command(folder):
+    simulate_step(folder)
+    return figures(folder, supply())
+
+
 if __name__ == "__main__":
-    sys.exit(report(lambda folder: figures(folder, supply())))
+    sys.exit(report(command, log=None))
