@@ -5,20 +5,22 @@
 
 import sys
 
-from apasync_bench.alignment import read_static
+from apasync_bench.static_transfer import read_static
 from apasync_bench.runlog import report, supply
 from apasync_meas.linearity import full_scale_mismatch, linearity
 
 
 def figures(folder, dvdd):
     static_a, static_b = read_static(folder, dvdd)
-    result = {}
-    for name, values in (("a", static_a), ("b", static_b)):
-        fit = linearity(values, name=f"sub-DAC {name.upper()}")
-        result[f"inl_{name}_lsb"] = fit.worst_inl
-        result[f"dnl_{name}_lsb"] = fit.worst_dnl
-    result["fs_mismatch_pct"] = full_scale_mismatch(static_a, static_b)
-    return result
+    fit_a = linearity(static_a, name="sub-DAC A")
+    fit_b = linearity(static_b, name="sub-DAC B")
+    return {
+        "inl_a_lsb":       fit_a.worst_inl,
+        "inl_b_lsb":       fit_b.worst_inl,
+        "dnl_a_lsb":       fit_a.worst_dnl,
+        "dnl_b_lsb":       fit_b.worst_dnl,
+        "fs_mismatch_pct": full_scale_mismatch(static_a, static_b),
+    }
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include apasync_subdac.sp
+.include apasync_keepalive.sp
 
 .subckt apasync CK RSTN DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 CKD IREF
 + OUTP OUTN AVDD DVDD CVDD VSS
@@ -21,26 +22,15 @@ xsuba  DA5 DA4 DA3 DA2 DA1 DA0 CKA CKA NAP NAN VBN VBC DVDD VSS apasync_subdac
 xsubb  DB5 DB4 DB3 DB2 DB1 DB0 CKA CKB NBP NBN VBN VBC DVDD VSS apasync_subdac
 
 * ------------------------------------------------------------------------------
-* Keep-alive cells, 4 units a node
+* Keep-alive sources
 * ------------------------------------------------------------------------------
-* 0.5 mA holds every commutator in strong inversion when its sub-DAC
-* sends no current to that side.
-xkap1  NAP    VBN    VBC    VSS    apasync_cell
-xkap2  NAP    VBN    VBC    VSS    apasync_cell
-xkap3  NAP    VBN    VBC    VSS    apasync_cell
-xkap4  NAP    VBN    VBC    VSS    apasync_cell
-xkan1  NAN    VBN    VBC    VSS    apasync_cell
-xkan2  NAN    VBN    VBC    VSS    apasync_cell
-xkan3  NAN    VBN    VBC    VSS    apasync_cell
-xkan4  NAN    VBN    VBC    VSS    apasync_cell
-xkbp1  NBP    VBN    VBC    VSS    apasync_cell
-xkbp2  NBP    VBN    VBC    VSS    apasync_cell
-xkbp3  NBP    VBN    VBC    VSS    apasync_cell
-xkbp4  NBP    VBN    VBC    VSS    apasync_cell
-xkbn1  NBN    VBN    VBC    VSS    apasync_cell
-xkbn2  NBN    VBN    VBC    VSS    apasync_cell
-xkbn3  NBN    VBN    VBC    VSS    apasync_cell
-xkbn4  NBN    VBN    VBC    VSS    apasync_cell
+* About 2 mA a node keeps the commutator conducting when its sub-DAC sends
+* no current to that side, so the node recovers with about 24 ps at the
+* slow corner rather than as 1/t.
+xkap   NAP    VBN    VBC    VSS    apasync_keepalive
+xkan   NAN    VBN    VBC    VSS    apasync_keepalive
+xkbp   NBP    VBN    VBC    VSS    apasync_keepalive
+xkbn   NBN    VBN    VBC    VSS    apasync_keepalive
 
 * ------------------------------------------------------------------------------
 * Phase generator and commutator

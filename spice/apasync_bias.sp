@@ -5,12 +5,13 @@
 * The reference repeats the unit cell's fingers, 26 of 33 in the source and
 * 11 of 14 in the cascode, because the kit's drain current is not linear in
 * finger width. This gives 126.9 uA per unit for 100 uA in. The shift
-* resistor puts the source drains near 0.17 V at the cold corner.
+* resistor puts the source drains at 0.15 V at the cold corner, which leaves
+* the cascodes 0.10 V when a side carries its keep-alive current as well.
 * AVDD is not used.
 
 .subckt apasync_bias IREF VBN VBC AVDD VSS
 xinput   IREF   VBC    VSS    rppd         w=1u      l=4u    b=0    ; keeps the pin off the cascode line
-xshift   VBC    VBN    VSS    rppd         w=1u      l=9u    b=0    ; 0.24 V at 100 uA
+xshift   VBC    VBN    VSS    rppd         w=1u      l=8.5u  b=0    ; 0.227 V at 100 uA
 xcascode VBN    VBC    tail   VSS    sg13_lv_nmos w=33u     l=0.5u  ng=11  ; 11 unit cascode fingers
 xsource  tail   VBN    VSS    VSS    sg13_lv_nmos w=126.06u l=2.5u  ng=26  ; 26 unit source fingers
 xdecap   VSS    VBC    VSS    VSS    sg13_lv_nmos w=870u    l=10u   ng=87  ; 100 pF against cascode kickback
