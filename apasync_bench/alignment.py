@@ -1,7 +1,7 @@
 # ==============================================================================
-# alignment.py                 static sweeps and sample-to-window alignment
+# alignment.py                 sample-to-window alignment
 # ==============================================================================
-"""Shared reading of the static sweep files and of the capture edge."""
+"""Capture edge of the data and the window that plays each sample."""
 
 import re
 
@@ -9,60 +9,15 @@ import numpy as np
 
 from apasync_meas.crossings import level_crossings
 from apasync_meas.errors import MeasError
-from apasync_meas.linearity import CODES
 from apasync_meas.phases import phase_crossings
-from apasync_meas.wrdata import read_wrdata
 from apasync_bench.sequences import words
 
-HOLD_LIMIT_V = 1e-3
-SWEEP_TOLERANCE = 0.02
 WORD_PERIOD = 1e-9
-HELD_FRACTION = 0.1
 
 # Word n captured on a CKA edge plays DB[n] in the window that opens 1.0 ns
 # after it and DA[n] = x[2n] 1.5 ns after it, so sample x[k] plays in the
 # third window after the crossing that precedes the capture edge, plus k.
 FIRST_SAMPLE_WINDOW = 3
-
-
-def read_sweep(path, side, dvdd, codes=tuple(range(CODES))):
-    """Output at the given codes of one static sweep, after checking holds and phases."""
-    record = read_wrdata(path)
-    swept = record.scale
-    whole = np.abs(swept - np.round(swept)) < SWEEP_TOLERANCE
-    found = np.round(swept[whole]).astype(int)
-    if not np.array_equal(found, np.asarray(codes)):
-        raise MeasError(f"{path}: the sweep does not hold the codes {codes[0]} to {codes[-1]} once each")
-    out = record.column("out_v")[whole]
-    hold = record.column("hold_v")[whole]
-    pha = record.column("v(xdut.xmux.pha)")[whole]
-    phb = record.column("v(xdut.xmux.phb)")[whole]
-
-    worst = float(np.max(hold))
-    if worst > HOLD_LIMIT_V:
-        code = int(found[np.argmax(hold)])
-        raise MeasError(f"{path}: the holds carry {worst * 1e3:.2f} mV at code {code}, "
-                        "so a register or the phase did not hold its level by itself")
-
-    high, low = (pha, phb) if side == 0 else (phb, pha)
-    if np.min(high) < (1 - HELD_FRACTION) * dvdd or np.max(low) > HELD_FRACTION * dvdd:
-        raise MeasError(f"{path}: commutator not held for side {side}")
-    return out
-
-
-def read_static(folder, dvdd):
-    """Static transfers of sub-DAC A (phase 0) and B (phase 1) on the output."""
-    return tuple(read_sweep(folder / f"static_{side}.txt", side, dvdd) for side in (0, 1))
-
-
-def read_full_scales(folder, dvdd):
-    """Static full scale of sub-DAC A and B from the endpoint solutions."""
-    scales = []
-    for side in (0, 1):
-        low, high = (read_sweep(folder / f"static_{side}_{code}.txt", side, dvdd, (code,))[0]
-                     for code in (0, 63))
-        scales.append(high - low)
-    return tuple(scales)
 
 
 def log_value(folder, key, log="run.log"):

@@ -12,10 +12,6 @@ from apasync_meas.wrdata import read_wrdata
 CODE_TOLERANCE = 1e-6
 HELD_FRACTION = 0.1
 
-# ngspice prints this when an operating point was taken from a transient.
-TRANSIENT_OP = "transient op"
-
-
 def read_phase(path, phase, dvdd):
     """Output of one sweep at the codes 0 to 63, after checking codes and phases.
 
@@ -38,17 +34,15 @@ def read_phase(path, phase, dvdd):
     return out
 
 
-def check_log(folder):
-    """Fail on a run whose log shows an operating point taken from a transient."""
-    path = folder / "run.log"
-    if not path.is_file():
-        raise MeasError(f"{path}: no such log")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if TRANSIENT_OP in line.lower():
-            raise MeasError(f"{path}: line {number} shows a transient operating point: {line.strip()[:80]!r}")
-
-
 def read_static(folder, dvdd):
     """Static transfers of sub-DAC A (phase 0) and sub-DAC B (phase 1), 64 values each."""
-    check_log(folder)
     return tuple(read_phase(folder / f"static_{phase}.txt", phase, dvdd) for phase in (0, 1))
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+# The step and ramp commands run the same sweep at their own corner.
+STATIC_PARTS = ("benches/common/stimulus.sp", "benches/common/analog_path.sp",
+                "benches/common/static_sweep.sp")
+STATIC_OUTPUTS = ("static_0.txt", "static_1.txt")

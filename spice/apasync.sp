@@ -3,7 +3,6 @@
 * ==============================================================================
 
 .include apasync_subdac.sp
-.include apasync_keepalive.sp
 
 .subckt apasync CK RSTN DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 CKD IREF
 + OUTP OUTN AVDD DVDD CVDD VSS

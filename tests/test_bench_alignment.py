@@ -94,50 +94,6 @@ def test_silent_data_pin_fails():
 
 
 # ------------------------------------------------------------------------------
-# Static sweeps
-# ------------------------------------------------------------------------------
-def write_sweep(path, side, hold=0.0, codes=None, bad_code=None):
-    codes = np.arange(0, 63.05, 0.1) if codes is None else codes
-    high, low = DVDD, 0.0
-    pha, phb = (high, low) if side == 0 else (low, high)
-    lines = ["v-sweep out_v hold_v v(xdut.xmux.pha) v(xdut.xmux.phb)"]
-    for code in codes:
-        held = hold if bad_code is not None and abs(code - bad_code) < 0.01 else 0.0
-        lines.append(f"{code:.6e} {0.0064 * code - 0.2:.6e} {held:.6e} {pha:.6e} {phb:.6e}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_sweep_picks_whole_codes(tmp_path):
-    write_sweep(tmp_path / "static_0.txt", 0)
-    values = alignment.read_sweep(tmp_path / "static_0.txt", 0, DVDD)
-    assert values.size == 64
-    assert values[63] - values[0] == pytest.approx(0.0064 * 63)
-
-
-def test_sweep_with_a_fighting_hold_fails(tmp_path):
-    write_sweep(tmp_path / "static_0.txt", 0, hold=0.05, bad_code=17)
-    with pytest.raises(MeasError, match="code 17"):
-        alignment.read_sweep(tmp_path / "static_0.txt", 0, DVDD)
-
-
-def test_sweep_with_the_wrong_phase_fails(tmp_path):
-    write_sweep(tmp_path / "static_1.txt", 0)
-    with pytest.raises(MeasError, match="not held"):
-        alignment.read_sweep(tmp_path / "static_1.txt", 1, DVDD)
-
-
-def test_sweep_missing_codes_fails(tmp_path):
-    write_sweep(tmp_path / "static_0.txt", 0, codes=np.arange(0, 40.05, 0.1))
-    with pytest.raises(MeasError, match="codes"):
-        alignment.read_sweep(tmp_path / "static_0.txt", 0, DVDD)
-
-
-def test_missing_sweep_file_fails(tmp_path):
-    with pytest.raises(MeasError):
-        alignment.read_sweep(tmp_path / "static_0.txt", 0, DVDD)
-
-
-# ------------------------------------------------------------------------------
 # Log values
 # ------------------------------------------------------------------------------
 def test_log_value_reads_one_line(tmp_path):

@@ -38,6 +38,12 @@ def run(tmp_path):
     return tmp_path
 
 
+def run_post_script(run):
+    env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_DVDD=str(DVDD), PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "apasync_bench.post_static"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
 def edit(path, change):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(change(lines)) + "\n")
@@ -74,9 +80,7 @@ def test_sub_dacs_keep_their_own_figures_when_swapped(run):
 
 
 def test_post_script_prints_every_figure(run):
-    env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_DVDD=str(DVDD), PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, "-m", "apasync_bench.post_static"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    done = run_post_script(run)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
     assert list(printed) == list(EXPECTED)
@@ -130,14 +134,15 @@ def test_sweep_without_its_output_column_fails(run):
 def test_transient_operating_point_fails(run):
     with (run / "run.log").open("a") as log:
         log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
-    with pytest.raises(MeasError, match="transient operating point"):
-        static_transfer.read_static(run, DVDD)
+    done = run_post_script(run)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "fell back to a transient one" in done.stderr
 
 
 def test_missing_log_fails(run):
     (run / "run.log").unlink()
-    with pytest.raises(MeasError, match="no such log"):
-        static_transfer.read_static(run, DVDD)
+    done = run_post_script(run)
+    assert done.returncode == 1 and "no such log" in done.stderr
 
 
 def test_unknown_phase_fails(run):

@@ -6,13 +6,8 @@
 * Every input reaches the IP through its own bench driver, so the DC solution
 * holds no latch.
 
-.include ../../spice/apasync_bias.sp
-.include ../../spice/apasync_cell.sp
-.include ../../spice/apasync_switch.sp
+* The leaf cells come from the configuration, the array from its file.
 .include ../../spice/apasync_array.sp
-.include ../../spice/apasync_keepalive.sp
-.include ../../spice/apasync_commutator.sp
-.include ../../spice/apasync_load.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
