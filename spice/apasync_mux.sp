@@ -37,20 +37,21 @@ xsk    q      s      cki    ck     vdd    vss    apasync_mux_cinv
 * ------------------------------------------------------------------------------
 * Divider input gates
 * ------------------------------------------------------------------------------
-* Both drive a master input of about 100 fF within a quarter period at the
-* cold corner.
+* Both drive a master input of about 170 fF. Their falling outputs must
+* settle before the masters open, because a master input that arrives
+* later delays one enable more than the other (0.4 ps of skew at slow).
 .subckt apasync_mux_nand a b y vdd vss
 xpa    y      a      vdd    vdd    sg13_lv_pmos w=20u   l=0.13u ng=5    $ rises the master input in time at cold
 xpb    y      b      vdd    vdd    sg13_lv_pmos w=20u   l=0.13u ng=5    $ as xpa
-xna    y      a      n1     vss    sg13_lv_nmos w=20u   l=0.13u ng=5    $ stack of two, twice the inverter width
-xnb    n1     b      vss    vss    sg13_lv_nmos w=20u   l=0.13u ng=5    $ as xna
+xna    y      a      n1     vss    sg13_lv_nmos w=32u   l=0.13u ng=8    $ stack of two, falls as fast as the NOR
+xnb    n1     b      vss    vss    sg13_lv_nmos w=32u   l=0.13u ng=8    $ as xna
 .ends apasync_mux_nand
 
 .subckt apasync_mux_nor a b y vdd vss
 xpa    y      a      p1     vdd    sg13_lv_pmos w=40u   l=0.13u ng=10   $ stack of two, the slow side of the divider
 xpb    p1     b      vdd    vdd    sg13_lv_pmos w=40u   l=0.13u ng=10   $ as xpa
-xna    y      a      vss    vss    sg13_lv_nmos w=8u    l=0.13u ng=2    $ single device, needs less width
-xnb    y      b      vss    vss    sg13_lv_nmos w=8u    l=0.13u ng=2    $ as xna
+xna    y      a      vss    vss    sg13_lv_nmos w=20u   l=0.13u ng=4    $ settled 40 ps before the masters open at slow
+xnb    y      b      vss    vss    sg13_lv_nmos w=20u   l=0.13u ng=4    $ as xna
 .ends apasync_mux_nor
 
 * ------------------------------------------------------------------------------
@@ -81,9 +82,11 @@ xkb    mb     m      vdd    vss    apasync_mux_inv  wp=0.5u wn=0.5u l=0.3u   $ w
 .subckt apasync_mux_sync_slice x q na qa en eno ck vdd vss
 xna    x      ck     na     vss    sg13_lv_nmos w=7.5u  l=0.15u ng=3    $ falls x, 0.15 um against length error
 xne    na     en     vss    vss    sg13_lv_nmos w=10u   l=0.15u ng=3    $ wider than xna, its gate is steady at the edge
-xpu1   x      q      vdd    vdd    sg13_lv_pmos w=10u   l=0.15u ng=3    $ raises x, sets the start of the phase fall
-xpu2   x      q      vdd    vdd    sg13_lv_pmos w=10u   l=0.15u ng=3    $ as xpu1, two draws for the most sensitive device
-xqn    q      ck     qa     vss    sg13_lv_nmos w=6u    l=0.15u ng=2    $ pulls down the pull-up gate, 16 x 10 um
+xpu1   x      q      vdd    vdd    sg13_lv_pmos w=2.5u  l=0.15u         $ raises x gently, so the last buffer releases its phase slowly
+xpu2   x      q      vdd    vdd    sg13_lv_pmos w=2.5u  l=0.15u         $ as xpu1, four draws for the most sensitive device
+xpu3   x      q      vdd    vdd    sg13_lv_pmos w=2.5u  l=0.15u         $ as xpu1
+xpu4   x      q      vdd    vdd    sg13_lv_pmos w=2.5u  l=0.15u         $ as xpu1
+xqn    q      ck     qa     vss    sg13_lv_nmos w=6u    l=0.15u ng=2    $ pulls down the pull-up gate, 32 x 2.5 um
 xqe    qa     eno    vss    vss    sg13_lv_nmos w=5u    l=0.15u ng=2    $ as xne
 .ends apasync_mux_sync_slice
 
@@ -98,23 +101,25 @@ xs7    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mu
 xs8    x      q      na     qa     en     eno    ck     vdd    vss    apasync_mux_sync_slice
 
 * NAND pull-up, restores q while ck is low and is not timed
-xqpc   q      ck     vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2    $ small, q has a half period to rise
-xqpe   q      eno    vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2    $ as xqpc
+xqpc   q      ck     vdd    vdd    sg13_lv_pmos w=16u   l=0.13u ng=4     $ q back at the rail 100 ps before the edge at slow
+xqpe   q      eno    vdd    vdd    sg13_lv_pmos w=16u   l=0.13u ng=4     $ as xqpc
 
 * keeper
-xkin   x      y      vdd    vss    apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ also drives two divider gates
+xkin   x      y      vdd    vss    apasync_mux_inv  wp=32u  wn=16u ngp=8 ngn=4   $ also drives two divider gates, 120 um
 xkfb   y      x      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u           $ weak, loses to every edge
 .ends apasync_mux_sync
 
 * ------------------------------------------------------------------------------
 * Last buffer
 * ------------------------------------------------------------------------------
-* The pull-up is ten times the pull-down, so the phase rises fast and falls
-* slowly and the phases cross near the top of the swing. Sliced as the
-* synchronizing gate.
+* The pull-up is eight times the pull-down, so the phase rises fast and falls
+* slowly and the phases cross near the top of the swing. The falling phase is
+* released by the slow rise of x, which keeps the channel charge of the
+* pull-up out of the phase. Sliced as the synchronizing gate.
 .subckt apasync_mux_last_slice x ph vdd vss
 xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ eight give 400 um, 2.5 pF from 10 % to 90 % in 55 ps at cold
-xn     ph     x      vss    vss    sg13_lv_nmos w=5u    l=0.13u ng=2    $ slow fall, crossing above 0.92 CVDD
+xn1    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ slow fall, crossing at 0.94 CVDD at fast
+xn2    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ as xn1, two draws for the phase fall
 .ends apasync_mux_last_slice
 
 .subckt apasync_mux_last x ph vdd vss
@@ -129,24 +134,13 @@ xs8    x      ph     vdd    vss    apasync_mux_last_slice
 .ends apasync_mux_last
 
 * ------------------------------------------------------------------------------
-* Word clock buffer
-* ------------------------------------------------------------------------------
-* Each phase sees the same input, so both paths carry the same load.
-.subckt apasync_mux_word ph ya yb dvdd vss
-xi     ph     w      dvdd   vss    apasync_mux_inv  wp=12u  wn=6u  ngp=2         $ 24 fF on the phase, 1 % of its load
-xa     w      ya     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4   $ 22 registers on CKA in about 30 ps at typ
-xb     w      yb     dvdd   vss    apasync_mux_inv  wp=48u  wn=24u ngp=8 ngn=4   $ as xa
-.ends apasync_mux_word
-
-
-* ------------------------------------------------------------------------------
 * Top
 * ------------------------------------------------------------------------------
 .subckt apasync_mux CK RSTN NAP NAN NBP NBN OUTP OUTN DUMPP DUMPN CKA CKB CKD
 + CVDD DVDD VSS
 
 * clock trunk
-xtin   CK     ckn    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4    $ 60 fF on the CK pin
+xtin   CK     ckn    cvdd_int VSS  apasync_mux_inv  wp=48u  wn=24u ngp=12 ngn=6    $ 120 fF on the CK pin, 10 ps faster at slow than 32 um
 xtout  ckn    ckp    cvdd_int VSS  apasync_mux_inv  wp=96u  wn=48u ngp=24 ngn=12   $ drives both gates, about 400 fF
 xtlat  ckp    ckpb   cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2          $ small, so the masters open after the gates close
 xtm    ckn    ckm    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4    $ master pmos clocks, 128 um
@@ -182,8 +176,15 @@ xla    xa     pha    cvdd_int VSS  apasync_mux_last
 xlb    xb     phb    cvdd_int VSS  apasync_mux_last
 
 * word clocks, CKB rising with PHA, CKA and CKD with PHB
-xwa    pha    CKB    wdum   DVDD   VSS    apasync_mux_word
-xwb    phb    CKA    CKD    DVDD   VSS    apasync_mux_word
+* Only the rising edge is timed, so both stages are skewed towards it. Each
+* phase carries one first stage, and the dummy on the CKB side gives both
+* first stages the same load.
+xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ 70 fF on the phase, trips low
+xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ as xwa
+xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=16u ngp=12 ngn=4   $ 210 fF on CKB
+xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=20u ngp=16 ngn=5   $ CKA and CKD drivers less xwcb
+xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=32u ngp=24 ngn=8   $ 390 fF on CKA
+xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
 
 * commutator
