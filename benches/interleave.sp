@@ -1,185 +1,0 @@
-interleave: apasync_mux phase skew
-* ==============================================================================
-* interleave.sp                commutator phase skew of apasync_mux
-* ==============================================================================
-.include benches/common/stimulus.sp
-.include spice/apasync_mux.sp
-
-.option method=gear reltol=1e-4
-
-* ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
-vavdd  avdd   0      {vdd}
-vcsrc  cvsrc  0      {dvdd}
-vdsrc  dvsrc  0      {dvdd}
-vdrv   vdrv   0      {dvdd}
-xfcv   cvsrc  cvdd   bench_supply
-xfdv   dvsrc  dvdd   bench_supply
-
-* ------------------------------------------------------------------------------
-* Clock and reset
-* ------------------------------------------------------------------------------
-* Reset is released halfway between two edges of the internal clock.
-vck    ckin   0      pulse(0 {dvdd} 100p 25p 25p 225p 500p)
-vrst   rstin  0      pwl(0 0 1.45n 0 1.48n {dvdd})
-xdck   ckin   ck     vdrv   0      bench_driver
-xdrst  rstin  rstn   vdrv   0      bench_driver
-
-* ------------------------------------------------------------------------------
-* Sub-DAC current sinks, 4 mA each
-* ------------------------------------------------------------------------------
-iref   avdd   vbn    400u                                   $ tenth of the sink current
-xref   vbn    vbn    0      0      sg13_lv_nmos w=4u    l=0.5u          $ one tenth of a sink
-xsap   nap    vbn    0      0      sg13_lv_nmos w=4u    l=0.5u  m=10    $ 4 mA, saturated down to 0.3 V
-xsan   nan    vbn    0      0      sg13_lv_nmos w=4u    l=0.5u  m=10    $ as xsap
-xsbp   nbp    vbn    0      0      sg13_lv_nmos w=4u    l=0.5u  m=10    $ as xsap
-xsbn   nbn    vbn    0      0      sg13_lv_nmos w=4u    l=0.5u  m=10    $ as xsap
-cnap   nap    0      200f                                   $ cells and wire of one sub-DAC node
-cnan   nan    0      200f                                   $ as cnap
-cnbp   nbp    0      200f                                   $ as cnap
-cnbn   nbn    0      200f                                   $ as cnap
-
-* ------------------------------------------------------------------------------
-* Output and replica loads, 26 ohm each
-* ------------------------------------------------------------------------------
-xroutp avdd   outp   0      rppd w=20u l=1.7u b=0          $ 25.6 ohm with the end resistance
-xroutn avdd   outn   0      rppd w=20u l=1.7u b=0          $ as xroutp
-xrdmpp avdd   dumpp  0      rppd w=20u l=1.7u b=0          $ as xroutp
-xrdmpn avdd   dumpn  0      rppd w=20u l=1.7u b=0          $ as xroutp
-
-* ------------------------------------------------------------------------------
-* Word clock loads
-* ------------------------------------------------------------------------------
-ccka   cka    0      200f                                   $ 22 flip-flop clock inputs
-cckb   ckb    0      100f                                   $ 10 flip-flop clock inputs
-cckd   ckd    0      50f                                    $ pin load of the data source
-
-* ------------------------------------------------------------------------------
-* Device under test
-* ------------------------------------------------------------------------------
-xdut   ck     rstn   nap    nan    nbp    nbn    outp   outn   dumpp  dumpn
-+      cka    ckb    ckd    cvdd   dvdd   0      apasync_mux
-
-.control
-set num_threads=1
-tran 1p 8.5n 0 2p
-
-* ------------------------------------------------------------------------------
-* Levels and measured span
-* ------------------------------------------------------------------------------
-let vsup  = v(cvsrc)[0]
-let vmid  = vsup/2
-let start = 4.5n
-let stop  = 8.5n
-
-* ------------------------------------------------------------------------------
-* Commutations
-* ------------------------------------------------------------------------------
-* r is PHA going above PHB, f is PHB going above PHA.
-meas tran r1 when v(xdut.pha)=v(xdut.phb) rise=1 td=$&start
-meas tran r2 when v(xdut.pha)=v(xdut.phb) rise=2 td=$&start
-meas tran r3 when v(xdut.pha)=v(xdut.phb) rise=3 td=$&start
-meas tran r4 when v(xdut.pha)=v(xdut.phb) rise=4 td=$&start
-let tdf = r1
-meas tran f1 when v(xdut.pha)=v(xdut.phb) fall=1 td=$&tdf
-meas tran f2 when v(xdut.pha)=v(xdut.phb) fall=2 td=$&tdf
-meas tran f3 when v(xdut.pha)=v(xdut.phb) fall=3 td=$&tdf
-
-* ------------------------------------------------------------------------------
-* Skew, half the difference of windows A and B
-* ------------------------------------------------------------------------------
-let wina = (f1 - r1) + (f2 - r2) + (f3 - r3)
-let winb = (r2 - f1) + (r3 - f2) + (r4 - f3)
-let skew = abs(wina - winb)/6*1e12
-
-* ------------------------------------------------------------------------------
-* Crossing voltage
-* ------------------------------------------------------------------------------
-meas tran vr1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) rise=1 td=$&start
-meas tran vr2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) rise=2 td=$&start
-meas tran vf1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) fall=1 td=$&tdf
-meas tran vf2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) fall=2 td=$&tdf
-let vcross = min(min(vr1, vr2), min(vf1, vf2))
-let cross_ratio = vcross/vsup
-
-* ------------------------------------------------------------------------------
-* CK to crossing, from the CK edge that starts each commutation
-* ------------------------------------------------------------------------------
-let tdr = r2 - 500p
-meas tran ckr when v(ck)=$&vmid rise=1 td=$&tdr
-let tdf2 = f2 - 500p
-meas tran ckf when v(ck)=$&vmid rise=1 td=$&tdf2
-let ck_cross = max(r2 - ckr, f2 - ckf)*1e12
-
-* ------------------------------------------------------------------------------
-* Word clocks after the commutation that dumps their sub-DAC
-* ------------------------------------------------------------------------------
-let tdw = f2 - 200p
-meas tran tcka when v(cka)=$&vmid rise=1 td=$&tdw
-meas tran tckd when v(ckd)=$&vmid rise=1 td=$&tdw
-let tdw = r2 - 200p
-meas tran tckb when v(ckb)=$&vmid rise=1 td=$&tdw
-let word = min(min(tcka - f2, tckd - f2), tckb - r2)*1e12
-
-* ------------------------------------------------------------------------------
-* CVDD droop inside the block
-* ------------------------------------------------------------------------------
-* Taken from the supply setting to the lowest level of the rail behind the
-* damping resistor, so the static drop in that resistor is included.
-meas tran cvmin min v(xdut.cvdd_int) from=$&start to=$&stop
-let droop = (vsup - cvmin)*1e3
-
-* ------------------------------------------------------------------------------
-* Divider setup and hold at the synchronizing array
-* ------------------------------------------------------------------------------
-* Setup is taken from the enable crossing mid-level to the next rising edge
-* of the array clock, hold from the falling edge of the array clock that
-* closes the gates to the enable crossing.
-meas tran enar when v(xdut.ena)=$&vmid rise=1 td=$&start
-meas tran enaf when v(xdut.ena)=$&vmid fall=1 td=$&start
-meas tran enbr when v(xdut.enb)=$&vmid rise=1 td=$&start
-meas tran enbf when v(xdut.enb)=$&vmid fall=1 td=$&start
-let t1 = enar
-meas tran su1 when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = enaf
-meas tran su2 when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = enbr
-meas tran su3 when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = enbf
-meas tran su4 when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let setup = min(min(su1 - enar, su2 - enaf), min(su3 - enbr, su4 - enbf))*1e12
-let t1 = enar - 500p
-meas tran ho1r when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = ho1r
-meas tran ho1 when v(xdut.ckp)=$&vmid fall=1 td=$&t1
-let t1 = enaf - 500p
-meas tran ho2r when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = ho2r
-meas tran ho2 when v(xdut.ckp)=$&vmid fall=1 td=$&t1
-let t1 = enbr - 500p
-meas tran ho3r when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = ho3r
-meas tran ho3 when v(xdut.ckp)=$&vmid fall=1 td=$&t1
-let t1 = enbf - 500p
-meas tran ho4r when v(xdut.ckp)=$&vmid rise=1 td=$&t1
-let t1 = ho4r
-meas tran ho4 when v(xdut.ckp)=$&vmid fall=1 td=$&t1
-let hold = min(min(enar - ho1, enaf - ho2), min(enbr - ho3, enbf - ho4))*1e12
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-echo "skew_meas_ps = $&skew"
-echo "cross_v_ratio = $&cross_ratio"
-echo "ck_to_cross_ps = $&ck_cross"
-echo "cvdd_droop_mv = $&droop"
-echo "word_after_cross_ps = $&word"
-echo "setup_ps = $&setup"
-echo "hold_ps = $&hold"
-
-set wr_singlescale
-set wr_vecnames
-wrdata phases.txt v(xdut.pha) v(xdut.phb)
-.endc
-.end
