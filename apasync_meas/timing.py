@@ -17,12 +17,13 @@ def _latest_before(instants, moment, span):
     return float(earlier[-1]) if earlier.size else None
 
 
-def stage_delays(gates, registers, clocks, dumps, span=500e-12):
+def stage_delays(gates, registers, clocks, dumps, span=1e-9, reach=250e-12):
     """Word clock, register and driver delays behind each switch gate move.
 
     Each gate move is traced back to the latest register output change
     within span before it, that change to the latest word clock edge within
-    span before it, and that edge to the dumping crossing nearest to it.
+    span before it, and that edge to the dumping crossing nearest to it,
+    which must lie within reach.
     Returns arrays in seconds of (word, register, driver, total), where
     word and total are signed against the dumping crossing, so a gate that
     moves before the crossing that dumps its sub-DAC gives a negative total.
@@ -45,8 +46,8 @@ def stage_delays(gates, registers, clocks, dumps, span=500e-12):
             raise MeasError(f"no word clock edge in the {span * 1e12:.0f} ps "
                             f"before the register change at {register * 1e9:.4f} ns")
         nearest = dumps[np.argmin(np.abs(dumps - clock))]
-        if abs(nearest - clock) > 0.5 * span:
-            raise MeasError(f"no dumping crossing within {0.5 * span * 1e12:.0f} ps "
+        if abs(nearest - clock) > reach:
+            raise MeasError(f"no dumping crossing within {reach * 1e12:.0f} ps "
                             f"of the word clock edge at {clock * 1e9:.4f} ns")
         rows.append((clock - nearest, register - clock, gate - register, gate - nearest))
     return tuple(np.array(column) for column in zip(*rows))

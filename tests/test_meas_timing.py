@@ -55,6 +55,13 @@ def test_unequal_stages_keep_their_order():
     assert word[0] < reg[0] < drv[0]
 
 
+def test_a_register_late_by_most_of_a_period_is_still_traced():
+    gates, registers, clocks = chain(40 * PS, 700 * PS, 100 * PS)
+    _, reg, _, total = stage_delays(gates, registers, clocks, DUMPS)
+    assert reg == pytest.approx(np.full(8, 700 * PS))
+    assert total == pytest.approx(np.full(8, 840 * PS))
+
+
 def test_a_gate_move_with_no_register_change_fails():
     gates, registers, clocks = chain(40 * PS, 90 * PS, 100 * PS)
     with pytest.raises(MeasError, match="no register output change"):
@@ -62,7 +69,7 @@ def test_a_gate_move_with_no_register_change_fails():
 
 
 def test_a_clock_far_from_every_crossing_fails():
-    gates, registers, clocks = chain(400 * PS, 20 * PS, 20 * PS)
+    gates, registers, clocks = chain(300 * PS, 20 * PS, 20 * PS)
     with pytest.raises(MeasError, match="no dumping crossing"):
         stage_delays(gates, registers, clocks, DUMPS)
 
