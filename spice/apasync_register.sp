@@ -1,49 +1,43 @@
 * ==============================================================================
-* apasync_register.sp          static master-slave flip-flop, rising edge
+* apasync_register.sp          static flip-flop, rising edge, 15 devices
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Gates
-* ------------------------------------------------------------------------------
-.subckt apasync_register_inv in out DVDD VSS wp=1u wn=0.5u
-xp       out    in     DVDD   DVDD   sg13_lv_pmos w={wp}   l=0.13u  ; twice the NMOS for equal edges
-xn       out    in     VSS    VSS    sg13_lv_nmos w={wn}   l=0.13u  ; set by the load
-.ends apasync_register_inv
-
-.subckt apasync_register_keeper in out enable enableb DVDD VSS
-xp1      pmid   in     DVDD   DVDD   sg13_lv_pmos w=0.5u   l=0.13u  ; weak, overridden by the pass gate
-xp2      out    enableb pmid  DVDD   sg13_lv_pmos w=0.5u   l=0.13u  ; weak, overridden by the pass gate
-xn2      out    enable nmid   VSS    sg13_lv_nmos w=0.3u   l=0.13u  ; weak, overridden by the pass gate
-xn1      nmid   in     VSS    VSS    sg13_lv_nmos w=0.3u   l=0.13u  ; weak, overridden by the pass gate
-.ends apasync_register_keeper
-
-.subckt apasync_register_pass a b enable enableb DVDD VSS wn=1u wp=1u
-xn       a      enable b      VSS    sg13_lv_nmos w={wn}   l=0.13u  ; set by the load
-xp       a      enableb b     DVDD   sg13_lv_pmos w={wp}   l=0.13u  ; set by the load
-.ends apasync_register_pass
-
-* ------------------------------------------------------------------------------
-* Flip-flop
-* ------------------------------------------------------------------------------
-* The slave is a differential latch loaded from both master polarities at
-* once, and its nodes are the outputs, which saves a gate delay to the
-* switch. Both master outputs are settled before the edge. The slave keepers
-* must stay weak against the pass gates.
+* The slave is a cross-coupled pair written through NMOS passes from two
+* strong master buffers, so only CK, not its inverse, times the output edge.
+* The falling output is pulled down through its pass, and the rising output
+* is lifted to about DVDD less a threshold by the other pass and finished by
+* the pair, one regeneration later. The switch driver relies on that order.
+*
+* While CK is high the input node mx is held from mbuf through one NMOS, so
+* its high level sits a threshold below DVDD. That is enough for the master
+* inverter at the slow, cold and fast corners, and the input pass has no
+* keeper to fight.
 .subckt apasync_register D CK Q QB DVDD VSS
 
-* clock inverse
-xclock   CK      ckb     DVDD   VSS    apasync_register_inv    wp=2u   wn=1u
+* ------------------------------------------------------------------------------
+* Clock inverse
+* ------------------------------------------------------------------------------
+xclockp  ckb    CK     DVDD   DVDD   sg13_lv_pmos w=0.6u l=0.13u          ; loads only the input pass
+xclockn  ckb    CK     VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u          ; as the PMOS
 
-* master, transparent while CK is low
-xinput   D       datab   DVDD   VSS    apasync_register_inv    wp=2u   wn=1u
-xmpass   datab   master  ckb    CK     DVDD   VSS    apasync_register_pass
-xminv    master  masterb DVDD   VSS    apasync_register_inv    wp=4u   wn=2u
-xmkeep   masterb master  CK     ckb    DVDD   VSS    apasync_register_keeper
-xmbuf    masterb mastert DVDD   VSS    apasync_register_inv    wp=4u   wn=2u
+* ------------------------------------------------------------------------------
+* Master, open while CK is low
+* ------------------------------------------------------------------------------
+xinputn  D      ckb    mx     VSS    sg13_lv_nmos w=2u   l=0.13u          ; drives the master inverter gate
+xinputp  D      CK     mx     DVDD   sg13_lv_pmos w=2u   l=0.13u          ; as the NMOS
+xmasterp master mx     DVDD   DVDD   sg13_lv_pmos w=8u   l=0.13u ng=2     ; drives QB through its pass
+xmastern master mx     VSS    VSS    sg13_lv_nmos w=5u   l=0.13u ng=2     ; as the PMOS
+xbufferp mbuf   master DVDD   DVDD   sg13_lv_pmos w=8u   l=0.13u ng=2     ; drives Q through its pass
+xbuffern mbuf   master VSS    VSS    sg13_lv_nmos w=5u   l=0.13u ng=2     ; as the PMOS
+xhold    mbuf   CK     mx     VSS    sg13_lv_nmos w=0.5u l=0.13u          ; holds mx while CK is high
 
-* slave, transparent while CK is high
-xspass   masterb Q       CK     ckb    DVDD   VSS    apasync_register_pass wn=4u wp=4u
-xsbpass  mastert QB      CK     ckb    DVDD   VSS    apasync_register_pass wn=4u wp=4u
-xskeep   Q       QB      DVDD   VSS    apasync_register_inv    wp=0.5u wn=0.3u
-xsbkeep  QB      Q       DVDD   VSS    apasync_register_inv    wp=0.5u wn=0.3u
+* ------------------------------------------------------------------------------
+* Slave, written while CK is high
+* ------------------------------------------------------------------------------
+xslaveq  mbuf   CK     Q      VSS    sg13_lv_nmos w=4u   l=0.13u          ; sets the clock pin load
+xslaveqb master CK     QB     VSS    sg13_lv_nmos w=4u   l=0.13u          ; as xslaveq
+xpairp   Q      QB     DVDD   DVDD   sg13_lv_pmos w=3u   l=0.13u          ; finishes the rising output
+xpairn   Q      QB     VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u          ; weak, the pass pulls against it
+xpairpb  QB     Q      DVDD   DVDD   sg13_lv_pmos w=3u   l=0.13u          ; as xpairp
+xpairnb  QB     Q      VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u          ; as xpairn
 .ends apasync_register
