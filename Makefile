@@ -8,7 +8,7 @@ CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim blocks signoff check clean
+.PHONY: all setup stimulus check-generated test main sim blocks crossings signoff check clean
 
 all: check
 
@@ -51,6 +51,11 @@ blocks: setup
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# Each block's shortest bench at the range crossings, outside sign-off
+crossings: setup
+	$(SIGNOFF) sim benches/crossings.toml node subdac subdac_register skew step \
+	  --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives
 
 # ------------------------------------------------------------------------------
 # Sign-off
