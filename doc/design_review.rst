@@ -6,9 +6,12 @@ apasync design review findings
 ===========
 
 The plan was reviewed before design work by working concrete cases through
-it, and again later by reading the plan and the specification. The table
-below lists each finding that held, its fix in this design and the test or
-run that covers it. The status column says whether that test exists now or
+it, and again later by reading the plan and the specification (findings 1
+to 19). The first circuit was then simulated at typical and its waveforms
+read (20 to 27). Moving the decoder of each sub-DAC was reviewed on its own
+by hand calculation and small ngspice checks on the kit, and the move was
+changed by its finding (28). The table below lists each finding that held,
+its fix in this design and the test or run that covers it. The status column says whether that test exists now or
 comes with a part that is not built yet (those parts stand in
 ``signoff/pending``).
 
@@ -137,4 +140,130 @@ comes with a part that is not built yet (those parts stand in
        that the post script aligns on. Runs with the front end's own slow
        and fast launch delays, and its output constraints, come with the
        front end.
+     - partly
+   * - 15
+     - With 0.5 mA of keep-alive a node with no data current keeps its
+       commutator in weak inversion, tau near 100 ps, and after a 63 to 0
+       change the node is still moving when it is connected.
+     - blocks settling and ramp
+     - One compact cascoded keep-alive source of about 2 mA a node, sized
+       for tau of at most 35 ps at slow.
+     - ``node`` (``benches/blocks.toml``) prints tau and the recovery at
+       slow; ``step`` prints ``node_at_connect_a_lsb`` and
+       ``node_at_connect_b_lsb`` at every corner.
+     - exists
+   * - 16
+     - With 2 mA of keep-alive a full-scale side carries 10 mA, so the
+       cascode keeps about 0.08 V at cold.
+     - costs cold margin
+     - Bias shift resistor shortened, so the unit source drains sit 11 mV
+       lower and the stack closes at 10 mA.
+     - ``step`` at cold prints ``unit_vds_min_v``, ``cascode_vds_min_v``,
+       ``node_min_v`` and ``commutator_vds_min_v``.
+     - exists
+   * - 17
+     - The 35 ps node criterion was set at cold, but gm falls with
+       temperature, and 16 unit cells as keep-alive add 0.25 pF.
+     - blocks settling at slow
+     - Criterion taken at slow, one compact source a node with 0.10 pF of
+       drain.
+     - ``node`` at slow prints the node capacitance and its parts.
+     - exists
+   * - 18
+     - Taking the word clocks ahead of the last buffer saves only 30 to
+       45 ps of the 420 ps from crossing to switch gates at slow.
+     - blocks settling at slow
+     - Word clocks from skewed taps on the phases, a 15-device register,
+       a switch driver without a series interlock, each stage budgeted.
+     - ``step`` prints ``word_*_ps``, ``register_*_ps``, ``driver_*_ps``,
+       ``cross_to_gate_*_ps`` and ``order_margin_*_ps`` at every corner;
+       ``subdac`` prints the register and driver at slow and fast.
+     - exists
+   * - 19
+     - The ramp took 21 minutes against 13 planned, and a model-moving
+       fault reruns every interleave run.
+     - CI runs over its aim
+     - Static transfer on the analog path in whole codes, step and ramp
+       as command benches, KLU, a leaner register.
+     - Core-minutes of every bench in ``doc/cpu_time.rst``.
+     - exists
+   * - 20
+     - Sub-DAC node recovery set the settling at every corner and the
+       ramp error at typical (257 to 286 ps, 0.56 LSB).
+     - blocks settling and ramp
+     - As 15, with less node capacitance.
+     - As 15.
+     - exists
+   * - 21
+     - The dumped sub-DAC's switch gates moved 270 ps after the dumping
+       crossing at typical and 420 ps at slow, against 250 ps.
+     - blocks settling at slow and cold
+     - As 18.
+     - As 18.
+     - exists
+   * - 22
+     - PHA and PHB reached 1.28 V on a 1.2 V CVDD at typical.
+     - costs device stress and crossing control
+     - The synchronizing gate releases its phase slowly, so the last
+       buffer's pull-up lets go gradually.
+     - ``skew`` and ``step`` print ``phase_over_mv`` and the crossing
+       level at every corner.
+     - exists
+   * - 23
+     - The whole-circuit static sweep with every latch held fell back to
+       gmin stepping with mismatch and ran past 10 minutes a sample.
+     - blocks INL, DNL and full-scale match
+     - Static transfer on the analog path alone (bias, arrays,
+       keep-alive, held commutator, loads), with each switch driver input
+       set by a bench driver, so no latch is in the DC solution.
+     - ``static`` over 30 samples at typical.
+     - exists
+   * - 24
+     - CI took about 80 minutes against 30.
+     - CI runs over its aim
+     - As 19.
+     - As 19.
+     - exists
+   * - 25
+     - The figures of the clean-clone run differed from the README and
+       the pending list, and a ramp whose operating point fell back to a
+       transient one still printed.
+     - reports figures that no run made
+     - Every figure taken from the final clean-clone run. Every bench
+       fails on a transient operating point or an ngspice error line.
+     - ``tests/test_bench_runlog.py`` and ``tests/test_bench_decks.py``.
+     - exists
+   * - 26
+     - At slow sub-DAC B played whole thermometer segments late or not at
+       all, because its decoded bits settled only about 200 ps before
+       CKB.
+     - scrambles the output at slow
+     - A register of the ten decoded bits on CKA in both sub-DACs, ahead
+       of the retiming register (see 28).
+     - The row ``sequence`` plays the 0.9 GHz sequence at every corner;
+       ``subdac`` prints the retiming setup slack at slow.
+     - exists
+   * - 27
+     - The skew margin of the schematic (1.27 ps at slow) must survive
+       extraction.
+     - blocks the skew row
+     - Mirrored layout of ``apasync_mux``, extracted netlist simulated in
+       every whole-circuit bench.
+     - ``signoff/apasync_mux.toml`` row ``skew`` and the ``skew`` row of
+       ``signoff/apasync.toml``, extracted, 10 samples at every corner.
+     - exists
+   * - 28
+     - Moving the decoder ahead of the input register puts about 200 ps
+       of decoding on the data pins. A front end clocked by CKD reaches
+       the pins about 680 ps after CKD at slow on transistors, so the
+       pins' setup of 352 ps no longer fits the 1 ns word period.
+     - breaks the data interface at slow
+     - The decoder stays behind the 6-bit input register. A register of
+       the ten decoded bits on CKA follows it in both sub-DACs, so B's
+       decoder has 1 ns and B's path to CKB is one clock-to-output and
+       one setup. The latency grows by 1 ns in both sub-DACs, and the
+       word pairing stays.
+     - ``subdac`` prints the setup at the data pins and the retiming
+       setup slack at slow. The front end's output constraint comes with
+       the front end.
      - partly
