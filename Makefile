@@ -8,7 +8,7 @@ CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim blocks signoff check clean
+.PHONY: all setup stimulus check-generated test main sim blocks layout signoff check clean
 
 all: check
 
@@ -55,6 +55,17 @@ blocks: setup
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/apasync_mux.gds
+
+build/layout/apasync_mux.gds: layout/apasync_mux.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/apasync_mux.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
