@@ -1,7 +1,11 @@
 # ==============================================================================
 # apasync_mux.py               drawn layout of apasync_mux
 # ==============================================================================
-"""klayout -zz -r layout/apasync_mux.py, with KLAYOUT_PATH set to the kit's."""
+"""klayout -zz -r layout/apasync_mux.py, with KLAYOUT_PATH set to the kit's.
+
+MUX_GDS names the GDS written (build/layout/apasync_mux.gds), and MUX_PNG,
+when set, a picture of the whole layout.
+"""
 
 import os
 
@@ -645,7 +649,7 @@ def divider(f, n):
 # synchronizer sits above, clear of the axis.
 
 Y_TRUNK_N, Y_TRUNK_P = 156.0, 167.0
-Y_RESET_N, Y_RESET_P = 190.0, 220.0
+Y_RESET_N, Y_RESET_P = 184.0, 202.0
 U_RST, U_RSTS = 62.6, 63.2
 
 
@@ -678,44 +682,85 @@ class Row:
         self.at[kind] = device.right + 0.8
         return device
 
-    def inverter(self, gate, out, wn=0.5, nn=1, wp=1.0, np_=1):
+    def gap(self, count):
+        """Link columns between the devices of both rows, clear of every device."""
+        start = max(self.at.values()) + 0.2
+        self.at = {kind: start + 0.6 * count + 0.2 for kind in self.at}
+        return [start + 0.6 * k for k in range(count)]
+
+    def inverter(self, gate, out, wn=1.0, nn=1, wp=2.0, np_=1):
         self.add("n", wn, 0.13, nn, gate, out)
         self.add("p", wp, 0.13, np_, gate, out)
 
     def clocked(self, a, y, en, enb, tag):
-        self.add("p", 1.0, 0.13, 1, a, "p1" + tag)
-        self.add("p", 1.0, 0.13, 1, enb, y, "p1" + tag)
-        self.add("n", 0.5, 0.13, 1, en, y, "n1" + tag)
-        self.add("n", 0.5, 0.13, 1, a, "n1" + tag)
+        self.add("p", 2.0, 0.13, 2, a, "p1" + tag)
+        self.add("p", 2.0, 0.13, 2, enb, y, "p1" + tag)
+        self.add("n", 2.0, 0.13, 1, en, y, "n1" + tag)
+        self.add("n", 2.0, 0.13, 1, a, "n1" + tag)
+
+
+# The synchronizer is three clusters side by side, one for each flip-flop and
+# one for the rest, so the zones stay thin and the latch nodes short. Lines
+# that pass between them run on bus tracks in the gate zones.
+
+BUS = ("ckp", "ckr", "RSTN", "rs1", "rsq")
+BUS_TRACKS = {zone: {net: (Y_RESET_N + 5.0 if zone == "na" else Y_RESET_P + 5.0) + 0.6 * k for k, net in enumerate(BUS)}
+              for zone in ("na", "pa")}
+
+
+def flip_flop(x0, d, q, k):
+    cell = Cluster(REAL, Y_RESET_N, Y_RESET_P, BUS_TRACKS)
+    row = Row(cell, x0)
+    m, mb, sl = f"m{k}", f"mb{k}", f"s{k}"
+    placed = {}
+    row.clocked(d, m, "ckr", "ckp", f"a{k}")
+    row.inverter(m, mb, 2.0, 1, 2.0, 2)
+    placed[m], placed[mb] = row.gap(2)
+    row.clocked(mb, m, "ckp", "ckr", f"b{k}")
+    row.clocked(mb, sl, "ckp", "ckr", f"c{k}")
+    row.inverter(sl, q, 2.0, 2, 4.0, 2)
+    placed[sl], placed[q] = row.gap(2)
+    row.clocked(q, sl, "ckr", "ckp", f"d{k}")
+    cell.finish(0.0, {q: (BUS_TRACKS["na"][q], BUS_TRACKS["pa"][q])}, placed)
+    return max(row.at.values())
 
 
 def reset(trunk_cell):
-    cell = Cluster(REAL, Y_RESET_N, Y_RESET_P)
-    row = Row(cell, 2.0)
-    row.inverter("ckp", "ckr", 1.0, 1, 1.0, 2)
-    for d, q, k in (("RSTN", "rs1", 1), ("rs1", "rsq", 2)):
-        m, mb, sl = f"m{k}", f"mb{k}", f"s{k}"
-        row.clocked(d, m, "ckr", "ckp", f"a{k}")
-        row.inverter(m, mb)
-        row.clocked(mb, m, "ckp", "ckr", f"b{k}")
-        row.clocked(mb, sl, "ckp", "ckr", f"c{k}")
-        row.inverter(sl, q)
-        row.clocked(q, sl, "ckr", "ckp", f"d{k}")
+    right = flip_flop(-26.0, "RSTN", "rs1", 1)
+    assert right < -1.0, "the first flip-flop reaches the axis"
+    right = flip_flop(1.5, "rs1", "rsq", 2)
+
+    cell = Cluster(REAL, Y_RESET_N, Y_RESET_P, BUS_TRACKS)
+    row = Row(cell, right + 1.0)
+    placed = {"rst": U_RST, "rsts": U_RSTS}
+    row.inverter("ckp", "ckr", 4.0, 2, 4.0, 4)
+    placed["ckr"], placed["RSTN"] = row.gap(2)
     row.inverter("rsq", "rsb", 1.0, 1, 1.0, 2)
     row.inverter("rsb", "rsd", 4.0, 1, 4.0, 2)
+    placed["rsb"], placed["rsd"] = row.gap(2)
     row.add("p", 4.0, 0.13, 5, "rsd", "rst")
     row.add("p", 4.0, 0.13, 5, "RSTN", "rst")
     row.add("n", 4.0, 0.13, 8, "rsd", "rst", "n1r")
     row.add("n", 4.0, 0.13, 8, "RSTN", "n1r")
     row.inverter("rst", "rsts", 4.0, 2, 4.0, 4)
-    ckp_tracks = [trunk_cell.tracks[zone]["ckp"] for zone in trunk_cell.zones if "ckp" in trunk_cell.tracks[zone]]
-    cell.finish(-2.0, {"ckp": (max(ckp_tracks),),
-                       "rst": (GLOBAL_TRACKS["na"]["rst"], GLOBAL_TRACKS["pa"]["rst"]),
-                       "rsts": (GLOBAL_TRACKS["na"]["rsts"], GLOBAL_TRACKS["pa"]["rsts"])},
-                {"ckp": 0.0, "rst": U_RST, "rsts": U_RSTS}, step=-0.6)
-    rail(REAL, "p", -16.0, U_VSS + 1.0, Y_RESET_N, U_VSS)
-    rail(REAL, "n", -16.0, U_CVDD + 1.0, Y_RESET_P, U_CVDD)
-    box(REAL, "nwell", -16.4, Y_RESET_P - 2.3, U_CVDD + 1.3, Y_RESET_P + 4.4)
+    cell.finish(0.0, {"ckr": (BUS_TRACKS["na"]["ckr"], BUS_TRACKS["pa"]["ckr"]),
+                      "RSTN": (BUS_TRACKS["na"]["RSTN"], BUS_TRACKS["pa"]["RSTN"]),
+                      "rst": (GLOBAL_TRACKS["na"]["rst"], GLOBAL_TRACKS["pa"]["rst"]),
+                      "rsts": (GLOBAL_TRACKS["na"]["rsts"], GLOBAL_TRACKS["pa"]["rsts"])}, placed)
+    assert max(row.at.values()) < U_VSS - 1.5, "the synchronizer reaches the supply spines"
+
+    # bus tracks, and the array clock up the axis from the trunk
+    for zone, nets in BUS_TRACKS.items():
+        for net, y in nets.items():
+            wire4(REAL, net, y, -26.0, max(row.at.values()))
+    top_ckp = max(trunk_cell.tracks[zone]["ckp"] for zone in trunk_cell.zones if "ckp" in trunk_cell.tracks[zone])
+    wire3(REAL, "ckp", 0.0, top_ckp, BUS_TRACKS["pa"]["ckp"])
+    for zone in ("na", "pa"):
+        via(REAL, "v3", 0.0, BUS_TRACKS[zone]["ckp"], pads=False)
+
+    rail(REAL, "p", -26.2, U_VSS + 1.0, Y_RESET_N, U_VSS)
+    rail(REAL, "n", -26.2, U_CVDD + 1.0, Y_RESET_P, U_CVDD)
+    box(REAL, "nwell", -26.6, Y_RESET_P - 2.3, U_CVDD + 1.3, Y_RESET_P + 4.4)
     return cell
 
 
@@ -881,3 +926,11 @@ label("m5", "cvdd_int", -U_CVDD, 100.0, pin=False)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
+
+if os.environ.get("MUX_PNG"):
+    view = pya.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.environ["MUX_PNG"], 900, 960)

@@ -16,10 +16,10 @@ xn     y      a      vss    vss    sg13_lv_nmos w={wn}  l={l}  ng={ngn}    $ siz
 * Clocked inverter, open while en is high
 * ------------------------------------------------------------------------------
 .subckt apasync_mux_cinv a y en enb vdd vss
-xpa    p1     a      vdd    vdd    sg13_lv_pmos w=1u    l=0.13u    $ small, drives one inverter
-xpc    y      enb    p1     vdd    sg13_lv_pmos w=1u    l=0.13u    $ as the data device
-xnc    y      en     n1     vss    sg13_lv_nmos w=0.5u  l=0.13u    $ half the pmos width
-xna    n1     a      vss    vss    sg13_lv_nmos w=0.5u  l=0.13u    $ as the clock device
+xpa    p1     a      vdd    vdd    sg13_lv_pmos w=4u    l=0.13u ng=2    $ moves its latch node and 15 fF of line in half a period at slow
+xpc    y      enb    p1     vdd    sg13_lv_pmos w=4u    l=0.13u ng=2    $ as the data device
+xnc    y      en     n1     vss    sg13_lv_nmos w=2u    l=0.13u         $ half the pmos width
+xna    n1     a      vss    vss    sg13_lv_nmos w=2u    l=0.13u         $ as the clock device
 .ends apasync_mux_cinv
 
 * ------------------------------------------------------------------------------
@@ -27,10 +27,10 @@ xna    n1     a      vss    vss    sg13_lv_nmos w=0.5u  l=0.13u    $ as the cloc
 * ------------------------------------------------------------------------------
 .subckt apasync_mux_dff d q ck cki vdd vss
 xm     d      m      cki    ck     vdd    vss    apasync_mux_cinv
-xmi    m      mb     vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u   $ internal node, minimum
+xmi    m      mb     vdd    vss    apasync_mux_inv  wp=4u   wn=2u  ngp=2   $ two clocked inverters and their line
 xmk    mb     m      ck     cki    vdd    vss    apasync_mux_cinv
 xs     mb     s      ck     cki    vdd    vss    apasync_mux_cinv
-xsi    s      q      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u   $ light load on the slave node
+xsi    s      q      vdd    vss    apasync_mux_inv  wp=8u   wn=4u  ngp=2   $ the output line of 60 fF and the slave keeper
 xsk    q      s      cki    ck     vdd    vss    apasync_mux_cinv
 .ends apasync_mux_dff
 
@@ -150,7 +150,7 @@ xtm    ckn    ckm    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4 
 * their own clock pair. The release reaches the masters just after a rising
 * edge, while they are shut, so both enables change in the same low half
 * period.
-xtr    ckp    ckr    cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ flip-flop clocks only, keeps the pair sharp
+xtr    ckp    ckr    cvdd_int VSS  apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ 100 fF of flip-flop clocks and bus, edges near those of ckp
 xrs1   RSTN   rs1    ckp    ckr    cvdd_int VSS  apasync_mux_dff
 xrs2   rs1    rsq    ckp    ckr    cvdd_int VSS  apasync_mux_dff
 xrb1   rsq    rsb    cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ buffers the flip-flop output
