@@ -20,9 +20,11 @@ xfdv   dvsrc  dvdd   bench_supply
 * ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
-* Reset is released halfway between two edges of the internal clock.
+* Reset is released halfway between two edges of the internal clock, 2.45 ns
+* into the run, once the synchronizer has flushed its start-up state. The
+* divider starts about 2 ns later at cold, and windows count from 6.5 ns.
 vck    ckin   0      pulse(0 {dvdd} 100p 25p 25p 225p 500p)
-vrst   rstin  0      pwl(0 0 1.45n 0 1.48n {dvdd})
+vrst   rstin  0      pwl(0 0 2.45n 0 2.48n {dvdd})
 xdck   ckin   ck     vdrv   0      bench_driver
 xdrst  rstin  rstn   vdrv   0      bench_driver
 
@@ -63,15 +65,15 @@ xdut   ck     rstn   nap    nan    nbp    nbn    outp   outn   dumpp  dumpn
 
 .control
 set num_threads=1
-tran 1p 8.5n 0 2p
+tran 1p 10.5n 0 2p
 
 * ------------------------------------------------------------------------------
 * Levels and measured span
 * ------------------------------------------------------------------------------
 let vsup  = v(cvsrc)[0]
 let vmid  = vsup/2
-let start = 4.5n
-let stop  = 8.5n
+let start = 6.5n
+let stop  = 10.5n
 
 * ------------------------------------------------------------------------------
 * Commutations
