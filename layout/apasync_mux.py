@@ -933,4 +933,4 @@ if os.environ.get("MUX_PNG"):
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(os.environ["MUX_PNG"], 900, 960)
+    view.save_image(os.environ["MUX_PNG"], 720, 780)

@@ -22,7 +22,10 @@ and the crossing came 1 ps later.
 ------
 
 The first trunk inverter is 48/24 um instead of 32/16 um, which saves
-10 ps at slow, so CK to the crossing is now 292 ps at slow, 190 ps at
-typical and 133 ps at fast. The rest of the gap to the budget is not
-closed. The delay is common to both phases and adds no skew, and the word
+10 ps at slow. The larger reset flip-flops and their clock inverter later
+added about 5 ps of load on the array clock, so CK to the crossing is now
+297 ps at slow, 194 ps at typical and 135 ps at fast on the schematic, and
+303 ps to 306 ps at slow on the extracted layout. The gap to the budget is
+not closed. Clocking the reset flip-flops from the master clock instead of
+the array clock would take that load off again and has not been tried. The delay is common to both phases and adds no skew, and the word
 clocks are referred to the crossing.

@@ -20,5 +20,6 @@ on the edges of one phase.
 3. Fix
 ------
 
-The array clock line now runs between the two enable lines, 1 um from each.
-The skew at slow without mismatch is 0.07 ps on the extracted netlist.
+The array clock line now runs between the two enable lines, 1 um from each,
+and the skew at slow without mismatch fell to 0.07 ps on the extracted
+netlist.

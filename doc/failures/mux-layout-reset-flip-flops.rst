@@ -32,9 +32,11 @@ The latch nodes carry 12 fF to 15 fF. The clocked inverters are 4/2 um, the
 master inverter 4/2 um, the output inverter 8/4 um and the clock inverter of
 the flip-flops 16/8 um.
 
-At slow the slave of the second flip-flop still needs two high halves of CK
-to change state, so a flip-flop that starts in the wrong state has not
-flushed it when the skew bench releases RSTN, 1.45 ns into the run. The
-reset is then released directly by RSTN. The divider starts in every case
-run, but the synchronized release is not met on the drawn layout. A compact
-flip-flop layout, with latch nodes of a few femtofarads, is the open fix.
+The flip-flops still change state more slowly than on the schematic. At
+slow a flip-flop that starts in the wrong state needs about 1 ns to flush
+it, and at cold RSTN to the first commutation takes about 2.6 ns. The skew
+bench therefore releases RSTN at 2.45 ns and counts windows from 6.5 ns;
+with the earlier release at 1.45 ns the reset was let go directly by RSTN,
+asserted again when the second flip-flop flushed, and the divider restarted
+inside the measured span at cold. A compact flip-flop layout, with latch
+nodes of a few femtofarads, is still open.

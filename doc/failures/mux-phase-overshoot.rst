@@ -39,7 +39,8 @@ go gradually. The restoring NAND pull-up of the pull-up gate was enlarged
 at the same time (see ``mux-pullup-gate-restore.rst``). The pull-down of
 the last buffer is 48 um, set for a crossing of 0.94 CVDD at fast.
 
-``benches/skew.sp`` now prints ``phase_over_mv``: 63 mV at typical, 59 mV
-at slow, 85 mV at cold and 63 mV at fast. The remaining part comes from
+``benches/skew.sp`` now prints ``phase_over_mv``. On the schematic it is
+64 mV at typical, 60 mV at slow, 85 mV at cold and 63 mV at fast, and on the
+extracted layout 67 mV to 69 mV at slow. The remaining part comes from
 the commutator coupling, which belongs to the make-before-break overlap
 itself. In the whole-circuit step bench at fast the phases reach 1.36 V.

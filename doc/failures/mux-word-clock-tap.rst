@@ -33,6 +33,7 @@ first stages the same load. A stronger skew (8/40 um first stage) left the
 opposite edge of CKA at 0.2 V when the next rising edge came at slow, and
 was dropped.
 
-With ``benches/skew.sp`` the word clocks now rise 27 ps to 35 ps after the
-crossing at typical, 29 ps to 35 ps at slow and 21 ps to 24 ps at fast,
-with 10 % to 90 % edges of at most 56 ps at slow.
+With ``benches/skew.sp`` on the schematic the word clocks now rise 24 ps to
+28 ps after the crossing at typical, 29 ps to 36 ps at slow and 21 ps to
+25 ps at fast, with 10 % to 90 % edges of at most 56 ps at slow. The
+extracted layout gives 39 ps to 45 ps at slow.
