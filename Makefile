@@ -8,7 +8,7 @@ CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim blocks crossings signoff check clean
+.PHONY: all setup stimulus check-generated test main sim blocks crossings layout signoff check clean
 
 all: check
 
@@ -58,11 +58,22 @@ crossings: setup
 	  --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/apasync_mux.gds
+
+build/layout/apasync_mux.gds: layout/apasync_mux.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/apasync_mux.py
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 # Every configuration in signoff/ runs whole. OPEN (failures all pending) and
 # PASS exit 0, so the make target fails on FAIL and ERROR alone.
-signoff: setup check-generated
+signoff: setup check-generated layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
