@@ -99,9 +99,10 @@ SEQUENCES = {
 def words(samples):
     """Split samples into the (DA, DB) words of successive capture edges.
 
-    Word n carries DA = x[2n] and DB = x[2n-1]; DB of word 0 repeats x[0].
+    Word n carries DA = x[2n] and DB = x[2n-1]; DB of word 0 repeats x[0],
+    and a last word carries the last odd sample where the count is even.
     """
-    count = (len(samples) + 1) // 2
+    count = len(samples) // 2 + 1
     pairs = []
     for n in range(count):
         even = samples[2 * n] if 2 * n < len(samples) else samples[-1]

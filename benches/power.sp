@@ -11,23 +11,23 @@ apasync power at 2 GS/s
 .include stimulus/sine.sp
 .include ../spice/apasync.sp
 
-* The data source drives word n from n ns plus 4.39 ns. The divider starts
-* one CK period later at slow and cold than at typical and fast, so the CKD
-* edges fall near x.1 or x.8 ns depending on corner; changes at x.39 ns stay
-* clear of either. Word 0 is launched after the divider has started at every
-* corner, and the post script prints the launch-to-capture time.
-.param tck0=200p trst=1.85n
+.param tck0=200p trst=2.45n
 
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
-+      offer=4.39n
++      offer={offer}
+
+.include common/launch.sp
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
-tran 20p 41n
-let start = 10n
-let stop = 40n
+* The first sample plays about 3 ns after the launch, so the mean is taken
+* from eight samples later over three repeats.
+let start = $launch + 7n
+let stop = $launch + 37n
+let tstop = $launch + 37.5n
+tran 20p $&tstop
 
 let p_avdd = -v(avdd_src) * i(vavdd)
 let p_dvdd = -v(dvdd_src) * i(vdvdd)

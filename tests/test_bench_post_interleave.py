@@ -24,6 +24,7 @@ def write_phases(folder, early_ps, late_ps, switch=6.5e-9):
     pha, phb = phase_pair(TIME, np.concatenate((early, late)))
     rows = np.column_stack([TIME, pha, phb])
     np.savetxt(folder / "phases.txt", rows, fmt="%.8e", header="time v(xdut.pha) v(xdut.phb)", comments="")
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def run_post(folder, *args):
