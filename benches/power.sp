@@ -24,10 +24,12 @@ save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
 * The first sample plays about 3 ns after the launch, so the mean is taken
 * from eight samples later over three repeats.
-let start = $launch + 7n
-let stop = $launch + 37n
 let tstop = $launch + 37.5n
 tran 20p $&tstop
+
+* The transient is the current plot now, so the window is set after it.
+let start = $launch + 7n
+let stop = $launch + 37n
 
 let p_avdd = -v(avdd_src) * i(vavdd)
 let p_dvdd = -v(dvdd_src) * i(vdvdd)
