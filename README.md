@@ -60,33 +60,32 @@ edge and sub-DAC A 1.5 ns after it, each for 500 ps.
 
 ## 3 Results
 
-The figures below come from single benches run with
-`signoff sim signoff/apasync.toml BENCH --corner CORNER` on 2026-12-22, on
-the schematic with estimated wire loads. Skew is the worst of 10 mismatch
-samples; at typ, cold and fast it was taken before the word clock drivers
-of `apasync_mux` were enlarged, at slow after. Every other figure is one
-run without mismatch. The rows that are
-not met, and the parts not built yet, stand in `signoff/pending`.
+Settling, ramp error and skew come from the clean-clone `signoff run` of
+2026-12-23 (2192 s), power and the 0.9 GHz sequence from
+`signoff sim signoff/apasync.toml power --corner CORNER` on the same day,
+after the power bench's averaging window was mended. Every whole-circuit
+bench simulates `apasync_mux` extracted from its layout and the other
+blocks as schematics. The rows that are not met, and the parts not built
+yet, stand in `signoff/pending`.
 
-| Row (limit)                       | typ        | slow        | cold        | fast       | Source    |
-|-----------------------------------|------------|-------------|-------------|------------|-----------|
-| Full-scale current (7.84 to 8.16 mA) | 7.98 mA | 7.88 mA     | 7.90 mA     | 8.02 mA    | schematic |
-| Differential swing (0.36 to 0.44 V)  | 0.401 V | 0.416 V     | 0.414 V     | 0.382 V    | schematic |
-| Settling to 0.5 LSB (400 ps)      | 285 ps     | not settled | not settled | 230 ps     | schematic |
-| Ramp error (0.5 LSB)              | 0.56 LSB   |             |             |            | schematic |
-| Phase skew (2 ps), worst of 10    | 0.51 ps    | 1.27 ps     | 0.72 ps     | 0.37 ps    | schematic |
-| Power at 2 GS/s (60 mW)           | 34.3 mW    |             |             |            | schematic |
-| CK to phase crossing              | 187 ps     | 286 ps      | 282 ps      | 132 ps     | schematic |
-| Phase crossing / CVDD             | 0.937      | 0.927       | 0.940       | 0.932      | schematic |
+| Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
+|--------------------------------------|------------|------------|------------|------------|-----------|
+| Settling to 0.5 LSB (400 ps)         | missed     | missed     | missed     | missed     | extracted mux |
+| Ramp error (0.5 LSB)                 | see below  | see below  | 23.99 LSB  | see below  | extracted mux |
+| Phase skew (2 ps), worst of 10       | met        | met        | 0.56 ps    | met        | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.56 LSB   | 7.49 LSB   | 14.79 LSB  | 0.10 LSB   | extracted mux |
+| Power at 2 GS/s (60 mW)              | 41.7 mW    | 34.4 mW    | 34.2 mW    | 49.9 mW    | extracted mux |
 
-INL, DNL and the full-scale mismatch are judged over 30 mismatch samples.
-One sample, from `signoff run` on a clean clone on 2026-12-22, gave INL
-0.018 LSB (A) and 0.016 LSB (B), DNL 0.017 and 0.010 LSB and a full-scale
-mismatch of 0.040 %. The other samples' DC sweeps fell back to gmin stepping
-and did not finish, so these rows are pending. Image, SFDR and the model
-agreement wait for the real-number model. Settling at slow and cold misses because the dumped
-sub-DAC's switch gates move about 420 ps after the crossing that dumps it,
-which leaves under 80 ps before that sub-DAC joins the output.
+The run printed its range for the rows it judged over several corners:
+settling 476 to 501 ps with no corner met, ramp error 0.16 to 23.99 LSB
+with three corners missed, and skew 0.0003 to 0.56 ps over 40 runs, the
+worst at cold. INL, DNL and the full-scale match of both sub-DACs are met over 30
+mismatch samples at typical in the same clean-clone run, on the analog path
+at DC (schematic). Image, SFDR and the model agreement wait for the
+real-number model. At slow and cold sub-DAC B plays whole thermometer
+segments late, because its decoded bits settle only about 200 ps before
+CKB. In every window the dumped sub-DAC's node swing also kicks the phase
+line that gates the connected sub-DAC (`doc/failures/top-phase-line-kick.rst`).
 
 ## 4 Use
 
