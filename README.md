@@ -60,8 +60,8 @@ edge and sub-DAC A 1.5 ns after it, each for 500 ps.
 
 ## 3 Results
 
-Settling, ramp error and skew come from the clean-clone `signoff run` of
-2026-12-23 (2192 s), power and the 0.9 GHz sequence from
+Settling, ramp error and skew come from the clean-clone `.ci/run` of
+commit c1ac30f on 2026-12-23, power and the 0.9 GHz sequence from
 `signoff sim signoff/apasync.toml power --corner CORNER` on the same day,
 after the power bench's averaging window was mended. Every whole-circuit
 bench simulates `apasync_mux` extracted from its layout and the other
@@ -82,9 +82,9 @@ with three corners missed, and skew 0.0003 to 0.56 ps over 40 runs, the
 worst at cold. INL, DNL and the full-scale match of both sub-DACs are met over 30
 mismatch samples at typical in the same clean-clone run, on the analog path
 at DC (schematic). Image, SFDR and the model agreement wait for the
-real-number model. At slow and cold sub-DAC B plays whole thermometer
-segments late, because its decoded bits settle only about 200 ps before
-CKB. In every window the dumped sub-DAC's node swing also kicks the phase
+real-number model. At slow sub-DAC B plays whole thermometer segments
+late, because its decoded bits settle only about 200 ps before CKB. The
+cold figure was not traced. In every window the dumped sub-DAC's node swing also kicks the phase
 line that gates the connected sub-DAC (`doc/failures/top-phase-line-kick.rst`).
 
 ## 4 Use
