@@ -14,9 +14,9 @@ from apasync_bench.sequences import words
 
 WORD_PERIOD = 1e-9
 
-# Word n captured on a CKA edge plays DB[n] in the window that opens 1.0 ns
-# after it and DA[n] = x[2n] 1.5 ns after it, so sample x[k] plays in the
-# third window after the crossing that precedes the capture edge, plus k.
+# Word n captured on a CKA edge plays DA[n] = x[2n] in the window that opens
+# 1.5 ns after it and DB[n] = x[2n+1] 2.0 ns after it, so sample x[k] plays
+# in the third window after the crossing that precedes the capture edge, plus k.
 FIRST_SAMPLE_WINDOW = 3
 
 

@@ -3,9 +3,9 @@
 # ==============================================================================
 """Sample sequences at 2 GS/s and their split into the DA and DB words.
 
-The pair captured together on one CKA edge is (DA, DB) = (x[2n], x[2n-1]):
-sub-DAC B plays its word 1.0 ns after the capture edge and sub-DAC A 1.5 ns
-after it, so the odd sample that precedes x[2n] rides with it.
+The pair captured together on one CKA edge is (DA, DB) = (x[2n], x[2n+1]):
+sub-DAC A plays its word 1.5 ns after the capture edge and sub-DAC B 2.0 ns
+after it.
 """
 
 import math
@@ -99,13 +99,12 @@ SEQUENCES = {
 def words(samples):
     """Split samples into the (DA, DB) words of successive capture edges.
 
-    Word n carries DA = x[2n] and DB = x[2n-1]; DB of word 0 repeats x[0],
-    and a last word carries the last odd sample where the count is even.
+    Word n carries DA = x[2n] and DB = x[2n+1]; where the count is odd, DB of
+    the last word repeats the last sample.
     """
-    count = len(samples) // 2 + 1
     pairs = []
-    for n in range(count):
-        even = samples[2 * n] if 2 * n < len(samples) else samples[-1]
-        odd = samples[2 * n - 1] if n > 0 else samples[0]
+    for n in range((len(samples) + 1) // 2):
+        even = samples[2 * n]
+        odd = samples[2 * n + 1] if 2 * n + 1 < len(samples) else samples[-1]
         pairs.append((even, odd))
     return pairs

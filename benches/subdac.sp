@@ -42,14 +42,16 @@ iref     avdd      iref   100u
 * ------------------------------------------------------------------------------
 * Each word clock is one kit inverter on DVDD, standing in for the last stage
 * of the word clock buffer, fed by a pin driver from an inverted source. The
-* sources put CKR 500 ps after CKI as in sub-DAC B, whose decode path is the
-* tight one. The CKI stage carries twice the load and arrives later, so the
-* setup slack is taken against the spacing at the pins.
-vcki     cki_src   0      pulse({dvdd} 0 0.5n 30p 30p 470p 1n)
-vckr     ckr_src   0      pulse({dvdd} 0 1.0n 30p 30p 470p 1n)
+* sources put CKR 500 ps after CKI as in sub-DAC B, whose retiming path is
+* the tight one. The CKI stage carries twice the load and arrives later, so the
+* setup slack is taken against the spacing at the pins. Each pin stays high
+* for about 790 ps of the period, as the word clocks of the whole circuit do
+* at the slow corner, so every master is open for only about 200 ps.
+vcki     cki_src   0      pulse({dvdd} 0 0.5n 30p 30p 730p 1n)
+vckr     ckr_src   0      pulse({dvdd} 0 1.0n 30p 30p 730p 1n)
 xckidrv  cki_src   cki_in dvdd   0      bench_driver
 xckrdrv  ckr_src   ckr_in dvdd   0      bench_driver
-xckip    cki       cki_in dvdd   dvdd   sg13_lv_pmos w=96u l=0.13u ng=16 ; 22 registers and 60 fF
+xckip    cki       cki_in dvdd   dvdd   sg13_lv_pmos w=96u l=0.13u ng=16 ; 32 registers and 60 fF
 xckin    cki       cki_in 0      0      sg13_lv_nmos w=48u l=0.13u ng=8  ; as the PMOS
 xckrp    ckr       ckr_in dvdd   dvdd   sg13_lv_pmos w=48u l=0.13u ng=8  ; 10 registers and 60 fF
 xckrn    ckr       ckr_in 0      0      sg13_lv_nmos w=24u l=0.13u ng=4  ; as the PMOS
@@ -64,26 +66,27 @@ xckrload ckr       0      cap_cmim w=6.27u  l=6.27u           ; 60 fF
 * Data
 * ------------------------------------------------------------------------------
 * One word per ns, changing half-way between CKI edges: codes 0, 63 and 0 for
-* two words each, then 1, 2, 4, 8, 16, 32 and 56.
+* two words each, then 1, 2, 4, 8, 16, 32 and 56. The decoded-bit register
+* adds one CKI period, so the words lead the output by 2.5 ns.
 vdata5  data5_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 11n 0 11.03n {dvdd}
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 10n 0 10.03n {dvdd}
 + )
 vdata4  data4_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 10n 0 10.03n {dvdd} 11n {dvdd}
-+ 11.03n 0 12n 0 12.03n {dvdd}
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 9n 0 9.03n {dvdd} 10n {dvdd}
++ 10.03n 0 11n 0 11.03n {dvdd}
 + )
 vdata3  data3_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 9n 0 9.03n {dvdd} 10n {dvdd}
-+ 10.03n 0 12n 0 12.03n {dvdd}
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 8n 0 8.03n {dvdd} 9n {dvdd}
++ 9.03n 0 11n 0 11.03n {dvdd}
 + )
 vdata2  data2_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 8n 0 8.03n {dvdd} 9n {dvdd} 9.03n 0
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 7n 0 7.03n {dvdd} 8n {dvdd} 8.03n 0
 + )
 vdata1  data1_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 7n 0 7.03n {dvdd} 8n {dvdd} 8.03n 0
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 6n 0 6.03n {dvdd} 7n {dvdd} 7.03n 0
 + )
 vdata0  data0_src 0 pwl(
-+ 0n 0 2n 0 2.03n {dvdd} 4n {dvdd} 4.03n 0 6n 0 6.03n {dvdd} 7n {dvdd} 7.03n 0
++ 0n 0 1n 0 1.03n {dvdd} 3n {dvdd} 3.03n 0 5n 0 5.03n {dvdd} 6n {dvdd} 6.03n 0
 + )
 xdata5   data5_src d5     dvdd   0      bench_driver
 xdata4   data4_src d4     dvdd   0      bench_driver
@@ -96,7 +99,7 @@ xdata0   data0_src d0     dvdd   0      bench_driver
 * Device under test
 * ------------------------------------------------------------------------------
 xbias    iref vbn vbc avdd 0 apasync_bias
-xdut     d5 d4 d3 d2 d1 d0 cki ckr nodep noden vbn vbc dvdd_dut 0 apasync_subdac
+xdut     d5 d4 d3 d2 d1 d0 cki ckr nodep noden vbn vbc dvdd_dut 0 apasync_subdac_b
 
 * Every register starts at code 0, because an operating point can leave a
 * latch between levels, and the bias lines take hundreds of ns to recover
@@ -114,6 +117,16 @@ xdut     d5 d4 d3 d2 d1 d0 cki ckr nodep noden vbn vbc dvdd_dut 0 apasync_subdac
 + v(xdut.on_lsb2)=0 v(xdut.off_lsb2)={dvdd}
 + v(xdut.on_lsb1)=0 v(xdut.off_lsb1)={dvdd}
 + v(xdut.on_lsb0)=0 v(xdut.off_lsb0)={dvdd}
++ v(xdut.held_therm1)=0 v(xdut.idle_therm1)={dvdd}
++ v(xdut.held_therm2)=0 v(xdut.idle_therm2)={dvdd}
++ v(xdut.held_therm3)=0 v(xdut.idle_therm3)={dvdd}
++ v(xdut.held_therm4)=0 v(xdut.idle_therm4)={dvdd}
++ v(xdut.held_therm5)=0 v(xdut.idle_therm5)={dvdd}
++ v(xdut.held_therm6)=0 v(xdut.idle_therm6)={dvdd}
++ v(xdut.held_therm7)=0 v(xdut.idle_therm7)={dvdd}
++ v(xdut.held_lsb2)=0 v(xdut.idle_lsb2)={dvdd}
++ v(xdut.held_lsb1)=0 v(xdut.idle_lsb1)={dvdd}
++ v(xdut.held_lsb0)=0 v(xdut.idle_lsb0)={dvdd}
 
 * ------------------------------------------------------------------------------
 * Next stage
@@ -152,7 +165,7 @@ xloadsrc loadtail  vbn    0      0     sg13_lv_nmos w=160u l=2.5u ng=33 m=71  ; 
 * through an ammeter for the clock pin charge. The parameters below only
 * place the edges, and every setup time is read from the waveform.
 .param tclk=200p tdrv=90p
-vckp     ckp_src   0      pulse({dvdd} 0 1.0n 30p 30p 470p 1n)
+vckp     ckp_src   0      pulse({dvdd} 0 1.0n 30p 30p 730p 1n)
 xckpdrv  ckp_src   ckp_in dvdd   0      bench_driver
 xckpp    ckp       ckp_in dvdd   dvdd   sg13_lv_pmos w=48u l=0.13u ng=8  ; as the CKR stand-in
 xckpn    ckp       ckp_in 0      0      sg13_lv_nmos w=24u l=0.13u ng=4  ; as the CKR stand-in
@@ -244,6 +257,8 @@ save i(vmeasp) i(vidd) i(vckpin) v(nodep) v(dvdd) v(cki) v(ckr) v(ckp) v(vbn) v(
 + v(xdut.xarray.tail_lsb0)
 + v(xdut.therm1) v(xdut.therm2) v(xdut.therm3) v(xdut.therm4) v(xdut.therm5)
 + v(xdut.therm6) v(xdut.therm7) v(xdut.lsb2) v(xdut.lsb1) v(xdut.lsb0)
++ v(xdut.held_therm1) v(xdut.held_therm2) v(xdut.held_therm3) v(xdut.held_therm4) v(xdut.held_therm5)
++ v(xdut.held_therm6) v(xdut.held_therm7) v(xdut.held_lsb2) v(xdut.held_lsb1) v(xdut.held_lsb0)
 + v(probe1) v(probe2) v(probe3) v(probe4) v(pq1) v(pq2) v(pq3) v(pq4)
 tran 2p 14n
 let failed = 0
@@ -412,18 +427,35 @@ end
 * ------------------------------------------------------------------------------
 * CKI to the last decoded bit
 * ------------------------------------------------------------------------------
+* The decoder has the CKI period from the input register to the decoded-bit
+* register, and the decoded-bit register has the CKI to CKR spacing to the
+* retiming register.
+let ckifirst = -1
+let ckifall = -1
+meas tran ckifirst when v(cki)=half rise=1 td=1.4n > /dev/null
+meas tran ckifall when v(cki)=half rise=1 td=3.4n > /dev/null
+if (ckifirst lt 0) | (ckifall lt 0)
+  echo "subdac: a word clock edge was not found"
+  quit 1
+end
 let decode = 0
+let held = 0
 let decodefail = 0
 foreach out therm1 therm2 therm3 therm4 therm5 therm6 therm7 lsb2 lsb1 lsb0
   let bitup = -1
   let bitdn = -1
-  meas tran bitup when v(xdut.{$out})=half rise=1 td=$&ckiup > /dev/null
-  meas tran bitdn when v(xdut.{$out})=half fall=1 td=$&ckidn > /dev/null
-  if (bitup lt 0) | (bitdn lt 0)
+  let heldup = -1
+  let helddn = -1
+  meas tran bitup when v(xdut.{$out})=half rise=1 td=$&ckifirst > /dev/null
+  meas tran bitdn when v(xdut.{$out})=half fall=1 td=$&ckifall > /dev/null
+  meas tran heldup when v(xdut.held_{$out})=half rise=1 td=$&ckiup > /dev/null
+  meas tran helddn when v(xdut.held_{$out})=half fall=1 td=$&ckidn > /dev/null
+  if (bitup lt 0) | (bitdn lt 0) | (heldup lt 0) | (helddn lt 0)
     echo "subdac: decoded bit $out did not change"
     let decodefail = decodefail + 1
   else
-    let decode = max(decode, max(bitup - ckiup, bitdn - ckidn))
+    let decode = max(decode, max(bitup - ckifirst, bitdn - ckifall))
+    let held = max(held, max(heldup - ckiup, helddn - ckidn))
   end
 end
 
@@ -531,9 +563,13 @@ else
   echo "setup_ps = $&setupps"
   if decodefail eq 0
     let decodeps = decode*1e12
-    let budget = decodeps + setupps
+    let heldps = held*1e12
+    let decodeslack = min(ckiup - ckifirst, ckidn - ckifall)*1e12 - decodeps - setupps
+    let budget = heldps + setupps
     let slack = min(ckrup - ckiup, ckrdn - ckidn)*1e12 - budget
     echo "cki_to_decoder_ps = $&decodeps"
+    echo "decoder_setup_slack_ps = $&decodeslack"
+    echo "cki_to_held_ps = $&heldps"
     echo "decode_setup_ps = $&budget"
     echo "setup_slack_ps = $&slack"
   end

@@ -238,8 +238,8 @@ comes with a part that is not built yet (those parts stand in
        all, because its decoded bits settled only about 200 ps before
        CKB.
      - scrambles the output at slow
-     - A register of the ten decoded bits on CKA in both sub-DACs, ahead
-       of the retiming register (see 28).
+     - A register of the ten decoded bits on CKA in sub-DAC B, ahead of
+       its retiming register on CKB (see 28).
      - The row ``sequence`` plays the 0.9 GHz sequence at every corner;
        ``subdac`` prints the retiming setup slack at slow.
      - exists
@@ -258,11 +258,12 @@ comes with a part that is not built yet (those parts stand in
        the pins about 680 ps after CKD at slow on transistors, so the
        pins' setup of 352 ps no longer fits the 1 ns word period.
      - breaks the data interface at slow
-     - The decoder stays behind the 6-bit input register. A register of
-       the ten decoded bits on CKA follows it in both sub-DACs, so B's
-       decoder has 1 ns and B's path to CKB is one clock-to-output and
-       one setup. The latency grows by 1 ns in both sub-DACs, and the
-       word pairing stays.
+     - The decoder stays behind the 6-bit input register. In sub-DAC B a
+       register of the ten decoded bits on CKA follows it, so B's decoder
+       has 1 ns and B's path to CKB is one clock-to-output and one setup.
+       Sub-DAC A needs none, because its retiming register is clocked by
+       CKA itself one word period after its input register. B's latency
+       grows by 1 ns, so a word now carries x[2n] in DA and x[2n+1] in DB.
      - ``subdac`` prints the setup at the data pins and the retiming
        setup slack at slow. The front end's output constraint comes with
        the front end.

@@ -16,9 +16,9 @@ xbias  IREF   VBN    VBC    AVDD   VSS    apasync_bias
 * Sub-DACs
 * ------------------------------------------------------------------------------
 * Both input registers capture on CKA, the edge in phase with CKD, so DA and
-* DB share one capture edge. Sub-DAC B retimes 500 ps later on CKB.
-xsuba  DA5 DA4 DA3 DA2 DA1 DA0 CKA CKA NAP NAN VBN VBC DVDD VSS apasync_subdac
-xsubb  DB5 DB4 DB3 DB2 DB1 DB0 CKA CKB NBP NBN VBN VBC DVDD VSS apasync_subdac
+* DB share one capture edge. DA plays 1.5 ns after it and DB 2.0 ns.
+xsuba  DA5 DA4 DA3 DA2 DA1 DA0 CKA CKA NAP NAN VBN VBC DVDD VSS apasync_subdac_a
+xsubb  DB5 DB4 DB3 DB2 DB1 DB0 CKA CKB NBP NBN VBN VBC DVDD VSS apasync_subdac_b
 
 * ------------------------------------------------------------------------------
 * Keep-alive sources

@@ -1,5 +1,5 @@
 * ==============================================================================
-* apasync_register.sp          static flip-flop, rising edge, 15 devices
+* apasync_register.sp          static flip-flop, rising edge, 16 devices
 * ==============================================================================
 
 * The slave is a cross-coupled pair written through NMOS passes from two
@@ -8,16 +8,17 @@
 * is lifted to about DVDD less a threshold by the other pass and finished by
 * the pair, one regeneration later. The switch driver relies on that order.
 *
-* While CK is high the input node mx is held from mbuf through one NMOS, so
-* its high level sits a threshold below DVDD. That is enough for the master
-* inverter at the slow, cold and fast corners, and the input pass has no
-* keeper to fight.
+* While CK is high the input node mx is held from mbuf through a full
+* transmission gate. The word clocks stay high for about 80 % of the period,
+* so the master is open for only about 200 ps at slow and often closes on a
+* partly charged mx. A hold through one NMOS then left mx a threshold below
+* DVDD and the master resolved over some 600 ps.
 .subckt apasync_register D CK Q QB DVDD VSS
 
 * ------------------------------------------------------------------------------
 * Clock inverse
 * ------------------------------------------------------------------------------
-xclockp  ckb    CK     DVDD   DVDD   sg13_lv_pmos w=0.6u l=0.13u          ; loads only the input pass
+xclockp  ckb    CK     DVDD   DVDD   sg13_lv_pmos w=0.6u l=0.13u          ; loads the input pass and xholdp
 xclockn  ckb    CK     VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u          ; as the PMOS
 
 * ------------------------------------------------------------------------------
@@ -30,6 +31,7 @@ xmastern master mx     VSS    VSS    sg13_lv_nmos w=5u   l=0.13u ng=2     ; as t
 xbufferp mbuf   master DVDD   DVDD   sg13_lv_pmos w=8u   l=0.13u ng=2     ; drives Q through its pass
 xbuffern mbuf   master VSS    VSS    sg13_lv_nmos w=5u   l=0.13u ng=2     ; as the PMOS
 xhold    mbuf   CK     mx     VSS    sg13_lv_nmos w=0.5u l=0.13u          ; holds mx while CK is high
+xholdp   mbuf   ckb    mx     DVDD   sg13_lv_pmos w=1u   l=0.13u          ; as xhold, restores a high mx to DVDD
 
 * ------------------------------------------------------------------------------
 * Slave, written while CK is high

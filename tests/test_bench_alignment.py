@@ -18,10 +18,10 @@ TIME = np.arange(0.0, 20 * NS, 0.7e-12)
 # ------------------------------------------------------------------------------
 # Sequences
 # ------------------------------------------------------------------------------
-def test_word_carries_even_sample_and_the_odd_one_before_it():
+def test_word_carries_even_sample_and_the_odd_one_after_it():
     samples = [10, 11, 12, 13, 14, 15]
-    assert words(samples) == [(10, 10), (12, 11), (14, 13), (15, 15)]
-    assert words(samples[:5]) == [(10, 10), (12, 11), (14, 13)]
+    assert words(samples) == [(10, 11), (12, 13), (14, 15)]
+    assert words(samples[:5]) == [(10, 11), (12, 13), (14, 14)]
 
 
 def test_ramp_plays_every_code_on_both_subdacs_with_two_wraps():

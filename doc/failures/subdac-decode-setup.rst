@@ -38,4 +38,6 @@ because its gates then stack three devices.
 
 Not fixed in this cut. The figure is about 100 ps over its budget at slow
 and cold and within it at typical and fast. Sub-DAC B captures every segment
-at slow, but three of them switch up to 90 ps late.
+at slow, but three of them switch up to 90 ps late. A later cut gave
+sub-DAC B a register of its decoded bits on CKA, so its decoder is no
+longer on the path to CKB (``subdac-b-decoded-register.rst``).

@@ -47,16 +47,18 @@ following table.
 Both input registers capture on the rising edge of CKA, which is in phase
 with the CKD output. The data source launches a word on the rising edge of
 CKD and it is captured one CKD period later. The word captured on one edge
-carries the even sample x[2n] in DA and the odd sample x[2n-1] that
-precedes it in DB. Sub-DAC B drives the output 1.0 ns after the capture
-edge and sub-DAC A 1.5 ns after it, each for 500 ps.
+carries the even sample x[2n] in DA and the odd sample x[2n+1] that
+follows it in DB. Sub-DAC A drives the output 1.5 ns after the capture
+edge and sub-DAC B 2.0 ns after it, each for 500 ps. Sub-DAC B holds its
+decoded bits in a second register on CKA before they are retimed on CKB,
+so its decoder has a whole word period at every corner.
 
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
 | capture edge of DA and DB                  | CKA rising, in phase with CKD |
 | data change in the benches                 | 4.39 ns + n ns, between CKD edges of either divider phase |
-| latency, capture to output window, DB      | 1.0 ns                |
 | latency, capture to output window, DA      | 1.5 ns                |
+| latency, capture to output window, DB      | 2.0 ns                |
 
 ## 3 Results
 
