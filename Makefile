@@ -8,7 +8,7 @@ CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim blocks crossings layout signoff check clean
+.PHONY: all setup stimulus check-generated test main sim blocks crossings layout picture signoff check clean
 
 all: check
 
@@ -53,9 +53,10 @@ blocks: setup
 	done
 
 # Each block's shortest bench at the range crossings, outside sign-off
-crossings: setup
-	$(SIGNOFF) sim benches/crossings.toml node subdac subdac_register skew step \
-	  --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives
+crossings: setup layout
+	$(SIGNOFF) sim benches/crossings.toml node subdac skew step \
+	  --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives \
+	  --out build/sim/crossings
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -67,6 +68,11 @@ layout: build/layout/apasync_mux.gds
 build/layout/apasync_mux.gds: layout/apasync_mux.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/apasync_mux.py
+
+# doc/apasync_mux.png is committed and made here
+picture: build/layout/apasync_mux.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py \
+	  -rd gds=build/layout/apasync_mux.gds -rd png=doc/apasync_mux.png
 
 # ------------------------------------------------------------------------------
 # Sign-off

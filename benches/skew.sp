@@ -53,7 +53,7 @@ xrdmpn avdd   dumpn  0      rppd w=20u l=1.7u b=0          $ as xroutp
 * ------------------------------------------------------------------------------
 * Word clock loads
 * ------------------------------------------------------------------------------
-ccka   cka    0      390f                                   $ 22 registers of 15 fF and 60 fF of wire
+ccka   cka    0      540f                                   $ 32 registers of 15 fF and 60 fF of wire
 cckb   ckb    0      210f                                   $ 10 registers and 60 fF of wire
 cckd   ckd    0      50f                                    $ pin load of the data source
 
@@ -138,6 +138,14 @@ let word = min(min(word_cka, word_ckd), word_ckb)
 let edge_cka = (hcka - lcka)*1e12
 let edge_ckb = (hckb - lckb)*1e12
 let edge_ckd = (hckd - lckd)*1e12
+meas tran fcka when v(cka)=$&vmid fall=1 td=$&tcka
+meas tran ncka when v(cka)=$&vmid rise=1 td=$&fcka
+meas tran fckb when v(ckb)=$&vmid fall=1 td=$&tckb
+meas tran nckb when v(ckb)=$&vmid rise=1 td=$&fckb
+let low_cka = (ncka - fcka)*1e12
+let low_ckb = (nckb - fckb)*1e12
+echo "low_cka_ps = $&low_cka"
+echo "low_ckb_ps = $&low_ckb"
 
 * ------------------------------------------------------------------------------
 * CVDD droop and phase overshoot

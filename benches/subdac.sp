@@ -44,11 +44,11 @@ iref     avdd      iref   100u
 * of the word clock buffer, fed by a pin driver from an inverted source. The
 * sources put CKR 500 ps after CKI as in sub-DAC B, whose retiming path is
 * the tight one. The CKI stage carries twice the load and arrives later, so the
-* setup slack is taken against the spacing at the pins. Each pin stays high
-* for about 790 ps of the period, as the word clocks of the whole circuit do
-* at the slow corner, so every master is open for only about 200 ps.
-vcki     cki_src   0      pulse({dvdd} 0 0.5n 30p 30p 730p 1n)
-vckr     ckr_src   0      pulse({dvdd} 0 1.0n 30p 30p 730p 1n)
+* setup slack is taken against the spacing at the pins. Each pin stays low
+* for about 310 ps of the period, as the word clocks of the whole circuit do
+* at the slow corner, and every master is open only while its clock is low.
+vcki     cki_src   0      pulse({dvdd} 0 0.5n 30p 30p 650p 1n)
+vckr     ckr_src   0      pulse({dvdd} 0 1.0n 30p 30p 650p 1n)
 xckidrv  cki_src   cki_in dvdd   0      bench_driver
 xckrdrv  ckr_src   ckr_in dvdd   0      bench_driver
 xckip    cki       cki_in dvdd   dvdd   sg13_lv_pmos w=96u l=0.13u ng=16 ; 32 registers and 60 fF
@@ -165,7 +165,7 @@ xloadsrc loadtail  vbn    0      0     sg13_lv_nmos w=160u l=2.5u ng=33 m=71  ; 
 * through an ammeter for the clock pin charge. The parameters below only
 * place the edges, and every setup time is read from the waveform.
 .param tclk=200p tdrv=90p
-vckp     ckp_src   0      pulse({dvdd} 0 1.0n 30p 30p 730p 1n)
+vckp     ckp_src   0      pulse({dvdd} 0 1.0n 30p 30p 650p 1n)
 xckpdrv  ckp_src   ckp_in dvdd   0      bench_driver
 xckpp    ckp       ckp_in dvdd   dvdd   sg13_lv_pmos w=48u l=0.13u ng=8  ; as the CKR stand-in
 xckpn    ckp       ckp_in 0      0      sg13_lv_nmos w=24u l=0.13u ng=4  ; as the CKR stand-in

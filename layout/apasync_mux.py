@@ -389,8 +389,8 @@ def last_buffer(f, n):
 def word_tap(f, n):
     own, w = n["own"], n["w"]
 
-    # first stage on the phase, trips low
-    n1, p1, u_in, u_out = inverter(f, 68.5, 4.0, 8, 4.0, 4, w, own)
+    # first stage on the phase
+    n1, p1, u_in, u_out = inverter(f, 68.5, 4.0, 8, 4.0, 8, w, own)
     via(f, "v4", 28.0, Y_PHASE_TAP, pads=False)
     wire4(f, own, Y_PHASE_TAP, 28.0, u_in)
     via(f, "v3", u_in, Y_PHASE_TAP, pads=False)
@@ -398,9 +398,9 @@ def word_tap(f, n):
 
     # pin drivers by pin load, with the dummy on the CKB side
     if n["side"] == "A":
-        drivers = ((73.5, 4.0, 4, 4.0, 12, "CKB"), (81.0, 4.0, 5, 4.0, 16, "wdum"))
+        drivers = ((74.0, 4.0, 8, 4.0, 12, "CKB"), (81.5, 4.0, 9, 4.0, 16, "wdum"))
     else:
-        drivers = ((73.5, 4.0, 8, 4.0, 24, "CKA"), (87.0, 1.0, 4, 4.0, 4, "CKD"))
+        drivers = ((74.0, 4.0, 16, 4.0, 24, "CKA"), (87.5, 1.0, 4, 4.0, 4, "CKD"))
     outputs = []
     for x0, wn, nn, wp, np_, out in drivers:
         _, _, gate, u = inverter(f, x0, wn, nn, wp, np_, out, w)

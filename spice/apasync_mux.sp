@@ -176,14 +176,18 @@ xla    xa     pha    cvdd_int VSS  apasync_mux_last
 xlb    xb     phb    cvdd_int VSS  apasync_mux_last
 
 * word clocks, CKB rising with PHA, CKA and CKD with PHB
-* Only the rising edge is timed, so both stages are skewed towards it. Each
-* phase carries one first stage, and the dummy on the CKB side gives both
-* first stages the same load.
-xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ 70 fF on the phase, trips low
-xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ as xwa
-xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=16u ngp=12 ngn=4   $ 210 fF on CKB
-xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=20u ngp=16 ngn=5   $ CKA and CKD drivers less xwcb
-xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=32u ngp=24 ngn=8   $ 390 fF on CKA
+* Only the rising edge is timed, but every register's master is open only
+* while its word clock is low, so the falling edge must not come late. The
+* phase falls slowly, and a first stage that trips low held each word clock
+* high for 780 ps of the period at slow, so the first stages switch near
+* mid-rail and the pin drivers pull down at two thirds of their pull-up.
+* Each phase carries one first stage, and the dummy on the CKB side gives
+* both first stages the same load.
+xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ 90 fF on the phase, CKA low 310 ps at slow
+xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa
+xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=32u ngp=12 ngn=8   $ 210 fF on CKB
+xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=36u ngp=16 ngn=9   $ CKA and CKD drivers less xwcb
+xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=64u ngp=24 ngn=16  $ 540 fF on CKA, 32 registers
 xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
 

@@ -32,7 +32,10 @@ at slow.
 
 The hold is a full transmission gate (a 1 um PMOS on the register's own
 inverse clock beside the NMOS), so the master loop regenerates to the rails
-from a partly charged ``mx``. The sub-DAC testbench now runs its word
-clocks high for about 790 ps of each period. In it at slow CKR to the
-switch gates takes 212 ps with 157 ps of setup slack, and at cold 230 ps
-with 114 ps. The register hold test at slow finds no error.
+from a partly charged ``mx``. With its word clocks low for about 240 ps of
+each period, the sub-DAC testbench at slow then took 212 ps from CKR to
+the switch gates with 157 ps of setup slack, and at cold 230 ps with
+114 ps. The register hold test at slow finds no error. In the whole circuit
+the register still took 293 ps at slow, until the word clocks were made to
+fall earlier (``mux-word-clock-duty.rst``). The testbench now gives its
+word clocks the low time that the whole circuit then has, about 310 ps.
