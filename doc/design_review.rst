@@ -198,8 +198,11 @@ comes with a part that is not built yet (those parts stand in
      - The dumped sub-DAC's switch gates moved 270 ps after the dumping
        crossing at typical and 420 ps at slow, against 250 ps.
      - blocks settling at slow and cold
-     - As 18.
-     - As 18.
+     - As 18. The word clocks also fall earlier, so every register's
+       master is open about 310 ps at slow, and the register's master
+       holds through a full transmission gate.
+     - As 18; ``step`` prints each stage and the order margin at every
+       corner, ``skew`` the word clocks' low time.
      - exists
    * - 22
      - PHA and PHB reached 1.28 V on a 1.2 V CVDD at typical.
