@@ -52,9 +52,13 @@ was measured. Each attempt's cause and change are in the note it names.
 3. Open
 -------
 
-After attempt 3 the retiming path meets its budget and the sub-DAC nodes
+In the crossings run, whose configuration simulates the schematic of
+``apasync_mux``, the step bench settled in 269 ps at the cold corner,
+against 490 ps with the extracted block at the same corner. After
+attempt 3 the retiming path meets its budget and the sub-DAC nodes
 are close to their level when connected, so the remaining error comes
-from inside the connected window. The phase-line kick measured on the
-schematic (``top-phase-line-kick.rst``) is the traced cause, and the split
+from inside the connected window and from the drawn block. The
+phase-line kick measured on the schematic (``top-phase-line-kick.rst``) is
+the traced cause so far, and the split
 drawn in attempt 4 needs the word clock sizing of attempt 3 before it can
 be judged.
