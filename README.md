@@ -62,32 +62,33 @@ so its decoder has a whole word period at every corner.
 
 ## 3 Results
 
-Settling, ramp error and skew come from the clean-clone `.ci/run` of
-commit c1ac30f on 2026-12-23, power and the 0.9 GHz sequence from
-`signoff sim signoff/apasync.toml power --corner CORNER` on the same day,
-after the power bench's averaging window was mended. Every whole-circuit
-bench simulates `apasync_mux` extracted from its layout and the other
-blocks as schematics. The rows that are not met, and the parts not built
-yet, stand in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit e7b3dcc
+on 2026-12-23. Every whole-circuit bench simulates `apasync_mux` extracted
+from its layout and the other blocks as schematics. The static figures come
+from the analog path at DC, which holds no part of `apasync_mux` but its
+commutator schematic. The rows that are not met, and the parts not built
+yet, stand in `signoff/pending`. The table below gives each row at each
+corner.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
-| Settling to 0.5 LSB (400 ps)         | missed     | missed     | missed     | missed     | extracted mux |
-| Ramp error (0.5 LSB)                 | see below  | see below  | 23.99 LSB  | see below  | extracted mux |
-| Phase skew (2 ps), worst of 10       | met        | met        | 0.56 ps    | met        | extracted mux |
-| 0.9 GHz sequence error (0.5 LSB)     | 0.56 LSB   | 7.49 LSB   | 14.79 LSB  | 0.10 LSB   | extracted mux |
-| Power at 2 GS/s (60 mW)              | 41.7 mW    | 34.4 mW    | 34.2 mW    | 49.9 mW    | extracted mux |
+| Settling to 0.5 LSB (400 ps)         | 477 ps     | 459 ps     | 490 ps     | 499 ps     | extracted mux |
+| Full scale (7.84 mA to 8.16 mA)      | 7.992 mA   | 7.878 mA   | 7.980 mA   | 8.026 mA   | extracted mux |
+| Swing (0.36 V to 0.44 V)             | 0.401 V    | 0.416 V    | 0.418 V    | 0.382 V    | extracted mux |
+| Ramp error (0.5 LSB)                 | 0.75 LSB   | 1.57 LSB   | 1.33 LSB   | 0.31 LSB   | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.27 LSB   | 0.33 LSB   | 0.28 LSB   | 0.09 LSB   | extracted mux |
+| Power at 2 GS/s (60 mW)              | 42.6 mW    | 35.1 mW    | 34.9 mW    | 51.1 mW    | extracted mux |
+| Phase skew (2 ps), worst of 10       | 0.56 ps    | 0.94 ps    | 0.83 ps    | 0.38 ps    | extracted mux |
 
-The run printed its range for the rows it judged over several corners:
-settling 476 to 501 ps with no corner met, ramp error 0.16 to 23.99 LSB
-with three corners missed, and skew 0.0003 to 0.56 ps over 40 runs, the
-worst at cold. INL, DNL and the full-scale match of both sub-DACs are met over 30
-mismatch samples at typical in the same clean-clone run, on the analog path
-at DC (schematic). Image, SFDR and the model agreement wait for the
-real-number model. At slow sub-DAC B plays whole thermometer segments
-late, because its decoded bits settle only about 200 ps before CKB. The
-cold figure was not traced. In every window the dumped sub-DAC's node swing also kicks the phase
-line that gates the connected sub-DAC (`doc/failures/top-phase-line-kick.rst`).
+Over 30 mismatch samples at typical the analog path at DC (schematic) gave
+at worst 0.033 LSB INL and 0.031 LSB DNL for sub-DAC A, 0.036 LSB and
+0.041 LSB for sub-DAC B, and a full-scale mismatch of 0.10 %, all met. The
+skew ranged from 0.013 ps to 0.94 ps over 40 runs, the worst at slow.
+Settling is missed at every corner, and the same bench settled in 269 ps
+at cold with the schematic of `apasync_mux` (`doc/crossings.rst`,
+`doc/failures/top-settling-attempts.rst`). The ramp is missed at typical,
+slow and cold and has not been traced. Image, SFDR and the model
+agreement wait for the real-number model.
 
 ## 4 Use
 
@@ -111,6 +112,11 @@ Single benches are run while designing with
 
     make sim BENCH=step CORNER=slow
 
+`make layout` draws `apasync_mux` into `build/layout/`, and `make picture`
+makes `doc/apasync_mux.png` from that drawing. `make crossings` runs each
+block's shortest bench at the range crossings that the sign-off corners
+leave out (`doc/crossings.rst`).
+
 ## 5 Layout of the repository
 
 | Folder          | Contents                                                    |
@@ -120,5 +126,6 @@ Single benches are run while designing with
 | `apasync_meas/` | waveform measurements (crossings, skew, settling, linearity) |
 | `apasync_bench/`| code sequences, stimulus writer and bench post scripts      |
 | `signoff/`      | sign-off configuration, locked limits and the pending list  |
+| `layout/`       | klayout.db script of `apasync_mux` and its picture script   |
 | `tests/`        | measurement tests; `tests/cases/` holds their input files   |
-| `doc/`          | design review table, CPU time and design failure notes      |
+| `doc/`          | design review, CPU time, crossings, failure notes, layout picture |
