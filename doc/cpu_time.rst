@@ -65,7 +65,10 @@ The step and power runs overlapped the four ramps. Run alone with
 2. Whole run
 ============
 
-The spec group of ``signoff/apasync.toml`` took 48 minutes of wall time.
+The whole ``.ci/run`` took about 70 minutes, with two runs of another
+worker on the machine: 48 minutes for the spec group of
+``signoff/apasync.toml``, 8 for its planted fault and the rest for
+``signoff/apasync_mux.toml``.
 The extracted skew bench carries the largest share, because it runs 40
 times in ``signoff/apasync.toml`` (interleave) and 40 times more in
 ``signoff/apasync_mux.toml`` (skew), at about 3.3 minutes a run. The ramp's four runs of about 20
