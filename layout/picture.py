@@ -13,8 +13,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, 0)
 view.max_hier()
-tech = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-if os.path.exists(tech):
-    view.load_layer_props(tech)
+# the kit's layer colours, which must be there
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.zoom_fit()
 view.save_image(png, 900, 600)
