@@ -65,9 +65,10 @@ xoff_lsb0    off_src off_lsb0    dvdd 0 bench_driver
 * ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
-* PHA held high puts the array on the output as sub-DAC A. The holding
-* drivers are repeated to the width of the last buffer of apasync_mux, 400 um
-* of pull-up on PHA and 40 um of pull-down on PHB, on a rail decoupled as its
+* PHA held high puts the array on the output as sub-DAC A, and PHAD with it
+* dumps the idle sub-DAC B. The holding drivers are repeated to the width of
+* one half of the last buffer of apasync_mux, 200 um of pull-up on each high
+* line and 24 um of pull-down on each low line, on a rail decoupled as its
 * own, so the commutator gates stay as stiff as in the top level.
 vpha     pha_src   0      {dvdd}
 vphb     phb_src   0      0
@@ -84,23 +85,25 @@ xpha10   pha_src   pha    cvdd   0 bench_driver
 xpha11   pha_src   pha    cvdd   0 bench_driver
 xpha12   pha_src   pha    cvdd   0 bench_driver
 xpha13   pha_src   pha    cvdd   0 bench_driver
-xpha14   pha_src   pha    cvdd   0 bench_driver
-xpha15   pha_src   pha    cvdd   0 bench_driver
-xpha16   pha_src   pha    cvdd   0 bench_driver
-xpha17   pha_src   pha    cvdd   0 bench_driver
-xpha18   pha_src   pha    cvdd   0 bench_driver
-xpha19   pha_src   pha    cvdd   0 bench_driver
-xpha20   pha_src   pha    cvdd   0 bench_driver
-xpha21   pha_src   pha    cvdd   0 bench_driver
-xpha22   pha_src   pha    cvdd   0 bench_driver
-xpha23   pha_src   pha    cvdd   0 bench_driver
-xpha24   pha_src   pha    cvdd   0 bench_driver
-xpha25   pha_src   pha    cvdd   0 bench_driver
+xphad1   pha_src   phad   cvdd   0 bench_driver
+xphad2   pha_src   phad   cvdd   0 bench_driver
+xphad3   pha_src   phad   cvdd   0 bench_driver
+xphad4   pha_src   phad   cvdd   0 bench_driver
+xphad5   pha_src   phad   cvdd   0 bench_driver
+xphad6   pha_src   phad   cvdd   0 bench_driver
+xphad7   pha_src   phad   cvdd   0 bench_driver
+xphad8   pha_src   phad   cvdd   0 bench_driver
+xphad9   pha_src   phad   cvdd   0 bench_driver
+xphad10  pha_src   phad   cvdd   0 bench_driver
+xphad11  pha_src   phad   cvdd   0 bench_driver
+xphad12  pha_src   phad   cvdd   0 bench_driver
+xphad13  pha_src   phad   cvdd   0 bench_driver
 xphb1    phb_src   phb    cvdd   0 bench_driver
 xphb2    phb_src   phb    cvdd   0 bench_driver
 xphb3    phb_src   phb    cvdd   0 bench_driver
-xphb4    phb_src   phb    cvdd   0 bench_driver
-xphb5    phb_src   phb    cvdd   0 bench_driver
+xphbd1   phb_src   phbd   cvdd   0 bench_driver
+xphbd2   phb_src   phbd   cvdd   0 bench_driver
+xphbd3   phb_src   phbd   cvdd   0 bench_driver
 xdampc   cvdd      decapc 0      rppd     w=200u l=0.5u b=0  ; 1 ohm, as the damping of the internal CVDD
 xdecapc  decapc    0      cap_cmim w=316u l=316u             ; 150 pF
 
@@ -115,8 +118,8 @@ xarray
 + arrp arrn vbn vbc dvdd 0 apasync_array
 xkap     kap    vbn    vbc    0      apasync_keepalive
 xkan     kan    vbn    vbc    0      apasync_keepalive
-xcomm    pha    phb    nap    nan    nbp    nbn    outp   outn   dumpp  dumpn  0
-+        apasync_commutator
+xcomm    pha    phb    phad   phbd   nap    nan    nbp    nbn    outp   outn
++        dumpp  dumpn  0      apasync_commutator
 xload    outp   outn   dumpp  dumpn  avdd   0      apasync_load
 xlinep   outp   farp   term_src avdd 0      bench_line
 xlinen   outn   farn   term_src avdd 0      bench_line

@@ -53,7 +53,7 @@ xrdmpn avdd   dumpn  0      rppd w=20u l=1.7u b=0          $ as xroutp
 * ------------------------------------------------------------------------------
 * Word clock loads
 * ------------------------------------------------------------------------------
-ccka   cka    0      390f                                   $ 22 registers of 15 fF and 60 fF of wire
+ccka   cka    0      540f                                   $ 32 registers of 15 fF and 60 fF of wire
 cckb   ckb    0      210f                                   $ 10 registers and 60 fF of wire
 cckd   ckd    0      50f                                    $ pin load of the data source
 
@@ -78,41 +78,61 @@ let stop  = 10.5n
 * ------------------------------------------------------------------------------
 * Commutations
 * ------------------------------------------------------------------------------
-* r is PHA going above PHB, f is PHB going above PHA.
-meas tran r1 when v(xdut.pha)=v(xdut.phb) rise=1 td=$&start
-meas tran r2 when v(xdut.pha)=v(xdut.phb) rise=2 td=$&start
-meas tran r3 when v(xdut.pha)=v(xdut.phb) rise=3 td=$&start
-meas tran r4 when v(xdut.pha)=v(xdut.phb) rise=4 td=$&start
-let tdf = r1
-meas tran f1 when v(xdut.pha)=v(xdut.phb) fall=1 td=$&tdf
-meas tran f2 when v(xdut.pha)=v(xdut.phb) fall=2 td=$&tdf
-meas tran f3 when v(xdut.pha)=v(xdut.phb) fall=3 td=$&tdf
+* Each sub-DAC node is steered by the two lines that gate it, PHA against
+* PHBD at node A and PHB against PHAD at node B. ra is PHA going above PHBD,
+* fa the reverse, and rb, fb the same at node B.
+meas tran ra1 when v(xdut.pha)=v(xdut.phbd) rise=1 td=$&start
+meas tran ra2 when v(xdut.pha)=v(xdut.phbd) rise=2 td=$&start
+meas tran ra3 when v(xdut.pha)=v(xdut.phbd) rise=3 td=$&start
+let tdw = ra1
+meas tran fa1 when v(xdut.pha)=v(xdut.phbd) fall=1 td=$&tdw
+meas tran fa2 when v(xdut.pha)=v(xdut.phbd) fall=2 td=$&tdw
+meas tran fa3 when v(xdut.pha)=v(xdut.phbd) fall=3 td=$&tdw
+meas tran rb1 when v(xdut.phb)=v(xdut.phad) rise=1 td=$&tdw
+meas tran rb2 when v(xdut.phb)=v(xdut.phad) rise=2 td=$&tdw
+meas tran rb3 when v(xdut.phb)=v(xdut.phad) rise=3 td=$&tdw
+let tdw = rb1
+meas tran fb1 when v(xdut.phb)=v(xdut.phad) fall=1 td=$&tdw
+meas tran fb2 when v(xdut.phb)=v(xdut.phad) fall=2 td=$&tdw
+meas tran fb3 when v(xdut.phb)=v(xdut.phad) fall=3 td=$&tdw
 
 * ------------------------------------------------------------------------------
 * Skew, half the difference of windows A and B
 * ------------------------------------------------------------------------------
-let wina = (f1 - r1) + (f2 - r2) + (f3 - r3)
-let winb = (r2 - f1) + (r3 - f2) + (r4 - f3)
+let wina = (fa1 - ra1) + (fa2 - ra2) + (fa3 - ra3)
+let winb = (fb1 - rb1) + (fb2 - rb2) + (fb3 - rb3)
 let skew = abs(wina - winb)/6*1e12
 
 * ------------------------------------------------------------------------------
 * Crossing voltage
 * ------------------------------------------------------------------------------
-meas tran vr1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) rise=1 td=$&start
-meas tran vr2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) rise=2 td=$&start
-meas tran vf1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) fall=1 td=$&tdf
-meas tran vf2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phb) fall=2 td=$&tdf
-let vcross = min(min(vr1, vr2), min(vf1, vf2))
+let tdw = ra1
+meas tran vra1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phbd) rise=1 td=$&start
+meas tran vra2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phbd) rise=2 td=$&start
+meas tran vfa1 find v(xdut.pha) when v(xdut.pha)=v(xdut.phbd) fall=1 td=$&tdw
+meas tran vfa2 find v(xdut.pha) when v(xdut.pha)=v(xdut.phbd) fall=2 td=$&tdw
+meas tran vrb1 find v(xdut.phb) when v(xdut.phb)=v(xdut.phad) rise=1 td=$&tdw
+meas tran vrb2 find v(xdut.phb) when v(xdut.phb)=v(xdut.phad) rise=2 td=$&tdw
+let tdw = rb1
+meas tran vfb1 find v(xdut.phb) when v(xdut.phb)=v(xdut.phad) fall=1 td=$&tdw
+meas tran vfb2 find v(xdut.phb) when v(xdut.phb)=v(xdut.phad) fall=2 td=$&tdw
+let vcross_a = min(min(vra1, vra2), min(vfa1, vfa2))
+let vcross_b = min(min(vrb1, vrb2), min(vfb1, vfb2))
+let vcross = min(vcross_a, vcross_b)
 let cross_ratio = vcross/vsup
 
 * ------------------------------------------------------------------------------
 * CK to crossing, from the CK edge that starts each commutation
 * ------------------------------------------------------------------------------
-let tdr = r2 - 500p
-meas tran ckr when v(ck)=$&vmid rise=1 td=$&tdr
-let tdf2 = f2 - 500p
-meas tran ckf when v(ck)=$&vmid rise=1 td=$&tdf2
-let ck_cross = max(r2 - ckr, f2 - ckf)*1e12
+let tdw = ra2 - 500p
+meas tran ckra when v(ck)=$&vmid rise=1 td=$&tdw
+let tdw = fa2 - 500p
+meas tran ckfa when v(ck)=$&vmid rise=1 td=$&tdw
+let tdw = rb2 - 500p
+meas tran ckrb when v(ck)=$&vmid rise=1 td=$&tdw
+let tdw = fb2 - 500p
+meas tran ckfb when v(ck)=$&vmid rise=1 td=$&tdw
+let ck_cross = max(max(ra2 - ckra, fa2 - ckfa), max(rb2 - ckrb, fb2 - ckfb))*1e12
 
 * ------------------------------------------------------------------------------
 * Word clocks after the commutation that dumps their sub-DAC
@@ -120,20 +140,20 @@ let ck_cross = max(r2 - ckr, f2 - ckf)*1e12
 * Delays are signed, so a word clock ahead of its crossing reads negative.
 let vlow  = 0.1*vsup
 let vhigh = 0.9*vsup
-let tdw = f2 - 200p
+let tdw = fa2 - 200p
 meas tran tcka when v(cka)=$&vmid rise=1 td=$&tdw
 meas tran tckd when v(ckd)=$&vmid rise=1 td=$&tdw
 meas tran lcka when v(cka)=$&vlow rise=1 td=$&tdw
 meas tran hcka when v(cka)=$&vhigh rise=1 td=$&tdw
 meas tran lckd when v(ckd)=$&vlow rise=1 td=$&tdw
 meas tran hckd when v(ckd)=$&vhigh rise=1 td=$&tdw
-let tdw = r2 - 200p
+let tdw = fb2 - 200p
 meas tran tckb when v(ckb)=$&vmid rise=1 td=$&tdw
 meas tran lckb when v(ckb)=$&vlow rise=1 td=$&tdw
 meas tran hckb when v(ckb)=$&vhigh rise=1 td=$&tdw
-let word_cka = (tcka - f2)*1e12
-let word_ckb = (tckb - r2)*1e12
-let word_ckd = (tckd - f2)*1e12
+let word_cka = (tcka - fa2)*1e12
+let word_ckb = (tckb - fb2)*1e12
+let word_ckd = (tckd - fa2)*1e12
 let word = min(min(word_cka, word_ckd), word_ckb)
 let edge_cka = (hcka - lcka)*1e12
 let edge_ckb = (hckb - lckb)*1e12
@@ -150,9 +170,13 @@ meas tran cvmin min v(xdut.cvdd_int) from=$&start to=$&stop
 let droop = (vsup - cvmin)*1e3
 let rise_a = v(xdut.pha) - v(xdut.cvdd_int)
 let rise_b = v(xdut.phb) - v(xdut.cvdd_int)
+let rise_ad = v(xdut.phad) - v(xdut.cvdd_int)
+let rise_bd = v(xdut.phbd) - v(xdut.cvdd_int)
 meas tran overa max rise_a from=$&start to=$&stop
 meas tran overb max rise_b from=$&start to=$&stop
-let over = max(overa, overb)*1e3
+meas tran overad max rise_ad from=$&start to=$&stop
+meas tran overbd max rise_bd from=$&start to=$&stop
+let over = max(max(overa, overb), max(overad, overbd))*1e3
 
 * ------------------------------------------------------------------------------
 * Divider setup and hold at the synchronizing array
@@ -196,6 +220,8 @@ let hold = min(min(enar - ho1, enaf - ho2), min(enbr - ho3, enbf - ho4))*1e12
 * ------------------------------------------------------------------------------
 echo "skew_meas_ps = $&skew"
 echo "cross_v_ratio = $&cross_ratio"
+echo "cross_a_v = $&vcross_a"
+echo "cross_b_v = $&vcross_b"
 echo "ck_to_cross_ps = $&ck_cross"
 echo "cvdd_droop_mv = $&droop"
 echo "phase_over_mv = $&over"
@@ -211,6 +237,6 @@ echo "hold_ps = $&hold"
 
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(xdut.pha) v(xdut.phb)
+wrdata phases.txt v(xdut.pha) v(xdut.phb) v(xdut.phad) v(xdut.phbd) v(cka)
 .endc
 .end

@@ -116,8 +116,13 @@ xkfb   y      x      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u           $ 
 * slowly and the phases cross near the top of the swing. The falling phase is
 * released by the slow rise of x, which keeps the channel charge of the
 * pull-up out of the phase. Sliced as the synchronizing gate.
+*
+* Each synchronizing gate output drives two buffers of four slices, one for
+* the line that connects its sub-DAC and one for the line that dumps the
+* other, so the node swing of the dumped sub-DAC no longer kicks the line
+* that gates the connected one.
 .subckt apasync_mux_last_slice x ph vdd vss
-xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ eight give 400 um, 2.5 pF from 10 % to 90 % in 55 ps at cold
+xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ four give 200 um for the two gates of one line
 xn1    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ slow fall, crossing at 0.94 CVDD at fast
 xn2    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ as xn1, two draws for the phase fall
 .ends apasync_mux_last_slice
@@ -127,10 +132,6 @@ xs1    x      ph     vdd    vss    apasync_mux_last_slice
 xs2    x      ph     vdd    vss    apasync_mux_last_slice
 xs3    x      ph     vdd    vss    apasync_mux_last_slice
 xs4    x      ph     vdd    vss    apasync_mux_last_slice
-xs5    x      ph     vdd    vss    apasync_mux_last_slice
-xs6    x      ph     vdd    vss    apasync_mux_last_slice
-xs7    x      ph     vdd    vss    apasync_mux_last_slice
-xs8    x      ph     vdd    vss    apasync_mux_last_slice
 .ends apasync_mux_last
 
 * ------------------------------------------------------------------------------
@@ -173,23 +174,30 @@ xmb    ub     enb    ckm    ckpb   cvdd_int VSS  apasync_mux_master
 xsa    xa     ya     ena    enb    ckp    cvdd_int VSS  apasync_mux_sync
 xsb    xb     yb     enb    ena    ckp    cvdd_int VSS  apasync_mux_sync
 xla    xa     pha    cvdd_int VSS  apasync_mux_last
+xlad   xa     phad   cvdd_int VSS  apasync_mux_last
 xlb    xb     phb    cvdd_int VSS  apasync_mux_last
+xlbd   xb     phbd   cvdd_int VSS  apasync_mux_last
 
 * word clocks, CKB rising with PHA, CKA and CKD with PHB
 * Only the rising edge is timed, so both stages are skewed towards it. Each
-* phase carries one first stage, and the dummy on the CKB side gives both
-* first stages the same load.
-xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ 70 fF on the phase, trips low
-xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=16u  wn=32u ngp=4  ngn=8   $ as xwa
+* connecting line carries one first stage, and the dummy on the CKB side
+* gives both first stages the same load. The dumping lines carry a copy of
+* the first stage with its output open, so all four lines see the same load.
+* The copies sit in the last buffer rows on CVDD, where they draw only the
+* crossover current of the slow phase fall.
+xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=24u  wn=48u ngp=6  ngn=12  $ about 105 fF on the phase, trips low
+xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=24u  wn=48u ngp=6  ngn=12  $ as xwa
 xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=16u ngp=12 ngn=4   $ 210 fF on CKB
-xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=20u ngp=16 ngn=5   $ CKA and CKD drivers less xwcb
-xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=32u ngp=24 ngn=8   $ 390 fF on CKA
+xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=112u wn=20u ngp=28 ngn=5   $ CKA and CKD drivers less xwcb
+xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=144u wn=32u ngp=36 ngn=8   $ 540 fF on CKA
 xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
+xwad   phad   wad    cvdd_int VSS  apasync_mux_inv  wp=24u  wn=48u ngp=6  ngn=16  $ as xwa, open output
+xwbd   phbd   wbd    cvdd_int VSS  apasync_mux_inv  wp=24u  wn=48u ngp=6  ngn=16  $ as xwa, open output
 
 * commutator
-xcomm  pha    phb    NAP    NAN    NBP    NBN    OUTP   OUTN   DUMPP  DUMPN  VSS
-+      apasync_commutator
+xcomm  pha    phb    phad   phbd   NAP    NAN    NBP    NBN    OUTP   OUTN
++      DUMPP  DUMPN  VSS    apasync_commutator
 
 * CVDD decoupling
 * The rail sits behind 1 ohm, which damps the 0.5 nH feed against the

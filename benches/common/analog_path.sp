@@ -98,6 +98,8 @@ xoff_b_lsb0      off_lsb0_src   OFF_B_LSB0   DVDD 0 bench_driver
 
 xdrv_pha         pha_src        PHA          CVDD 0 bench_driver
 xdrv_phb         phb_src        PHB          CVDD 0 bench_driver
+xdrv_phad        pha_src        PHAD         CVDD 0 bench_driver
+xdrv_phbd        phb_src        PHBD         CVDD 0 bench_driver
 
 * ------------------------------------------------------------------------------
 * Bias and sub-DAC arrays
@@ -125,8 +127,8 @@ xkbn    NBN    VBN    VBC    0      apasync_keepalive
 * ------------------------------------------------------------------------------
 * Commutator, loads and lines
 * ------------------------------------------------------------------------------
-xcomm    PHA    PHB    NAP    NAN    NBP    NBN    OUTP   OUTN   DUMPP  DUMPN  0
-+        apasync_commutator
+xcomm    PHA    PHB    PHAD   PHBD   NAP    NAN    NBP    NBN    OUTP   OUTN
++        DUMPP  DUMPN  0      apasync_commutator
 xload    OUTP   OUTN   DUMPP  DUMPN  AVDD   0      apasync_load
 xlinep   OUTP   FARP   term_src AVDD 0      bench_line
 xlinen   OUTN   FARN   term_src AVDD 0      bench_line
