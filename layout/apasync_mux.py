@@ -7,6 +7,7 @@ MUX_GDS names the GDS written (build/layout/apasync_mux.gds), and MUX_PNG,
 when set, a picture of the whole layout.
 """
 
+import math
 import os
 
 import pya
@@ -262,9 +263,9 @@ def jumper(f, net, u, y1, y2):
 
 A, B = Frame(-1), Frame(1)
 NAMES = {
-    A: {"own": "pha", "other": "phb", "np": "NAP", "nn": "NAN", "x": "xa", "y": "ya", "q": "qa",
+    A: {"own": "pha", "dump": "phbd", "line": "phad", "wd": "wad", "np": "NAP", "nn": "NAN", "x": "xa", "y": "ya", "q": "qa",
         "na": "naa", "qa": "qaa", "en": "ena", "eno": "enb", "w": "wa", "side": "A"},
-    B: {"own": "phb", "other": "pha", "np": "NBP", "nn": "NBN", "x": "xb", "y": "yb", "q": "qb",
+    B: {"own": "phb", "dump": "phad", "line": "phbd", "wd": "wbd", "np": "NBP", "nn": "NBN", "x": "xb", "y": "yb", "q": "qb",
         "na": "nab", "qa": "qab", "en": "enb", "eno": "ena", "w": "wb", "side": "B"},
 }
 
@@ -283,7 +284,7 @@ Y_DIV_N, Y_DIV_P = 124.0, 140.0
 TRACKS = {"OUTP": -3.5, "OUTN": -5.5, "DUMPP": -7.5, "DUMPN": -9.5, "np": -11.5, "nn": -13.5}
 TRACK_W = 1.2
 Y_PAIR = Y_COMM + 8.0
-Y_TREE = {"pha": Y_COMM + 10.0, "phb": Y_COMM + 11.0}
+Y_TREE = {"pha": Y_COMM + 10.0, "phad": Y_COMM + 10.0, "phb": Y_COMM + 11.0, "phbd": Y_COMM + 11.0}
 Y_PHASE_TAP = 77.5                # phase to the word clock tap
 Y_WORD = 78.5
 Y_X, Y_NODE = 90.0, 91.5
@@ -305,8 +306,8 @@ def rail(f, kind, u1, u2, y0, spine):
 # ------------------------------------------------------------------------------
 # Commutator
 # ------------------------------------------------------------------------------
-# Per side, from the axis out: the other phase's dump pair, then this phase's
-# output pair, so the pairs of both phases interleave across the axis.
+# Per side, from the axis out: the dump pair on the other side's dumping line,
+# then this side's output pair, so the pairs interleave across the axis.
 
 def commutator(f, n):
     for k, (drain, source) in enumerate((("DUMPP", "np"), ("DUMPN", "nn"), ("OUTP", "np"), ("OUTN", "nn"))):
@@ -319,7 +320,7 @@ def commutator(f, n):
             drop(f, drain, device.stripe(stripe), device.drain_y, Y_COMM + TRACKS[drain])
 
         # gate risers to the pair strap, centre and both quarters
-        phase = n["other"] if k < 2 else n["own"]
+        phase = n["dump"] if k < 2 else n["own"]
         centre = k * PITCH + 14.0
         for u in (centre - 8.0, centre, centre + 8.0):
             drop(f, phase, u, device.gate_y, Y_PAIR)
@@ -334,9 +335,9 @@ def commutator(f, n):
         wire4(f, n[source], Y_COMM + TRACKS[source], 1.0, 4 * PITCH - 0.6, TRACK_W)
 
     # phase trees, each pair strap fed from its centre
-    wire4(f, n["other"], Y_PAIR, 6.0, 50.0)
+    wire4(f, n["dump"], Y_PAIR, 6.0, 50.0)
     wire4(f, n["own"], Y_PAIR, 62.0, 106.0)
-    for u, phase in ((28.0, n["other"]), (84.0, n["own"])):
+    for u, phase in ((28.0, n["dump"]), (84.0, n["own"])):
         via(f, "v3", u, Y_PAIR, pads=False)
         wire3(f, phase, u, Y_PAIR, Y_TREE[phase])
         via(f, "v3", u, Y_TREE[phase], pads=False)
@@ -345,17 +346,19 @@ def commutator(f, n):
 # ------------------------------------------------------------------------------
 # Inverter
 # ------------------------------------------------------------------------------
-# nmos and pmos start at the same u in their rows; the gate is joined at
-# finger 0 and the output at stripe 3.
+# The nmos and pmos start at the same u unless x0p is given, which must lie an
+# even number of stripes away. The gate is joined at finger 0 and the output
+# at stripe 3 of the device that starts later.
 
-def inverter(f, x0, wn, nn, wp, np_, out, gate, yn=Y_LAST_N, yp=Y_WORD_P):
+def inverter(f, x0, wn, nn, wp, np_, out, gate, yn=Y_LAST_N, yp=Y_WORD_P, x0p=None):
     n = Mos(f, "n", x0, yn, wn, 0.13, nn)
-    p = Mos(f, "p", x0, yp, wp, 0.13, np_)
+    p = Mos(f, "p", x0 if x0p is None else x0p, yp, wp, 0.13, np_)
     n.tie_source()
     p.tie_source()
-    u_out = n.stripe(3)
+    later = p if p.x0 > n.x0 else n
+    u_out = later.stripe(3)
     jumper(f, out, u_out, n.drain_y, p.drain_y)
-    u_in = n.finger(0)
+    u_in = later.finger(0)
     jumper(f, gate, u_in, n.gate_y, p.gate_y)
     return n, p, u_in, u_out
 
@@ -364,56 +367,92 @@ def inverter(f, x0, wn, nn, wp, np_, out, gate, yn=Y_LAST_N, yp=Y_WORD_P):
 # Last buffer and word clock tap
 # ------------------------------------------------------------------------------
 
-def last_buffer(f, n):
-    own = n["own"]
-    nmos = Mos(f, "n", 23.77, Y_LAST_N, 3.0, 0.13, 16)
-    pmos = Mos(f, "p", 7.45, Y_LAST_P, 5.0, 0.13, 80)
+# Each side holds the half that dumps the other sub-DAC next to the axis and
+# the half that connects its own further out. Both risers sit 42 um from the
+# feed of their pair strap, so all four lines are alike up to the gates.
+
+U_DUMP, U_CONNECT = 14.0, 42.0
+U_TAP_COPY = 26.8
+
+
+def buffer_half(f, n, line, centre):
+    nmos = Mos(f, "n", centre - 2.19, Y_LAST_N, 3.0, 0.13, 8)
+    pmos = Mos(f, "p", centre - 10.34, Y_LAST_P, 5.0, 0.13, 40)
     nmos.tie_source()
     pmos.tie_source()
-    bar_stack(f, "m2", "m5", 27.5, 28.5, nmos.drain_y, own)
-    bar_stack(f, "m2", "m5", 27.5, 28.5, pmos.drain_y, own)
-    via(f, "v4", 28.0, Y_TREE[own], pads=False)
-    wire5(f, own, 28.0, Y_TREE[own], pmos.drain_y + 0.05)
+    bar_stack(f, "m2", "m5", centre - 0.5, centre + 0.5, nmos.drain_y, line)
+    bar_stack(f, "m2", "m5", centre - 0.5, centre + 0.5, pmos.drain_y, line)
+    via(f, "v4", centre, Y_TREE[line], pads=False)
+    wire5(f, line, centre, Y_TREE[line], pmos.drain_y + 0.05)
 
     # gate, from the synchronizing gate output
-    for u in (25.0, 31.0):
+    for u in (centre - 1.5, centre + 1.5):
         jumper(f, n["x"], u, nmos.gate_y, pmos.gate_y)
         wire3(f, n["x"], u, pmos.gate_y, Y_X)
         via(f, "v3", u, Y_X, pads=False)
 
-    rail(f, "p", 23.5, U_VSS + 1.0, Y_LAST_N, U_VSS)
-    rail(f, "n", 7.2, U_CVDD + 1.0, Y_LAST_P, U_CVDD)
-    box(f, "nwell", 6.8, Y_LAST_P - 2.3, U_CVDD + 1.3, Y_LAST_P + 5.35)
+
+def last_buffer(f, n):
+    buffer_half(f, n, n["line"], U_DUMP)
+    buffer_half(f, n, n["own"], U_CONNECT)
+
+    # Copy of the word clock first stage on the dumping line. Its tap wire
+    # runs past the gate to the length of the real tap.
+    line = n["line"]
+    nmos, _, u_in, _ = inverter(f, U_TAP_COPY, 3.0, 16, 4.0, 6, n["wd"], line, Y_LAST_N, Y_LAST_P)
+    length = U_WORD + 0.405 - U_CONNECT
+    via(f, "v4", U_DUMP, Y_PHASE_TAP, pads=False)
+    wire4(f, line, Y_PHASE_TAP, U_DUMP, U_DUMP + length)
+    via(f, "v3", u_in, Y_PHASE_TAP, pads=False)
+    wire3(f, line, u_in, Y_PHASE_TAP, nmos.gate_y)
+
+    rail(f, "p", U_DUMP - 2.5, U_VSS + 1.0, Y_LAST_N, U_VSS)
+    rail(f, "n", U_DUMP - 10.6, U_CVDD + 1.0, Y_LAST_P, U_CVDD)
+    box(f, "nwell", U_DUMP - 11.0, Y_LAST_P - 2.3, U_CVDD + 1.3, Y_LAST_P + 5.35)
+
+
+# The pin drivers are far wider in the pmos row than in the nmos row, so each
+# nmos is placed under its pmos, an even number of stripes in, and the rows
+# are packed apart. Both sides hold one first stage at the same place.
+
+U_WORD = 68.5
+STRIPES = 2 * 0.51
 
 
 def word_tap(f, n):
     own, w = n["own"], n["w"]
 
     # first stage on the phase, trips low
-    n1, p1, u_in, u_out = inverter(f, 68.5, 4.0, 8, 4.0, 4, w, own)
-    via(f, "v4", 28.0, Y_PHASE_TAP, pads=False)
-    wire4(f, own, Y_PHASE_TAP, 28.0, u_in)
+    n1, p1, u_in, u_out = inverter(f, U_WORD, 4.0, 12, 4.0, 6, w, own)
+    via(f, "v4", U_CONNECT, Y_PHASE_TAP, pads=False)
+    wire4(f, own, Y_PHASE_TAP, U_CONNECT, u_in)
     via(f, "v3", u_in, Y_PHASE_TAP, pads=False)
     wire3(f, own, u_in, Y_PHASE_TAP, n1.gate_y)
 
     # pin drivers by pin load, with the dummy on the CKB side
     if n["side"] == "A":
-        drivers = ((73.5, 4.0, 4, 4.0, 12, "CKB"), (81.0, 4.0, 5, 4.0, 16, "wdum"))
+        drivers = ((4.0, 4, 12, "CKB"), (4.0, 5, 28, "wdum"))
     else:
-        drivers = ((73.5, 4.0, 8, 4.0, 24, "CKA"), (87.0, 1.0, 4, 4.0, 4, "CKD"))
-    outputs = []
-    for x0, wn, nn, wp, np_, out in drivers:
-        _, _, gate, u = inverter(f, x0, wn, nn, wp, np_, out, w)
+        drivers = ((4.0, 8, 36, "CKA"), (1.0, 4, 4, "CKD"))
+    outputs, gates, x0p, x0n = [], [], U_WORD + 4 * STRIPES, n1.right + 0.8
+    for wn, nn, np_, out in drivers:
+        x0n = x0p + STRIPES * math.ceil(max(0.0, x0n - x0p) / STRIPES - 1e-6)
+        p_width = 0.68 + np_ * 0.13 + (np_ - 1) * 0.38
+        nmos, pmos, gate, u = inverter(f, x0n, wn, nn, 4.0, np_, out, w, x0p=x0p)
         via(f, "v3", gate, Y_WORD, pads=False)
-        wire3(f, w, gate, Y_WORD, Y_LAST_N + wn + GATE_DY)
+        wire3(f, w, gate, Y_WORD, nmos.gate_y)
         outputs.append((out, u))
-    wire4(f, w, Y_WORD, u_out, drivers[-1][0] + 0.5)
+        gates.append(gate)
+        x0n = nmos.right + 0.8
+        x0p += p_width + 0.8
+    assert x0p < U_DVDD - 1.0, "the word clock drivers reach the DVDD spine"
+    wire4(f, w, Y_WORD, u_out, max(gates))
     via(f, "v3", u_out, Y_WORD, pads=False)
     wire3(f, w, u_out, Y_WORD, n1.drain_y)
 
     rail(f, "p", U_VSS - 1.0, U_DVDD + 1.0, Y_LAST_N, U_VSS)
-    rail(f, "n", 68.2, U_DVDD + 1.0, Y_WORD_P, U_DVDD)
-    box(f, "nwell", 67.8, Y_WORD_P - 2.3, U_DVDD + 1.3, Y_WORD_P + 4.35)
+    rail(f, "n", U_WORD - 0.3, U_DVDD + 1.0, Y_WORD_P, U_DVDD)
+    box(f, "nwell", U_WORD - 0.7, Y_WORD_P - 2.3, U_DVDD + 1.3, Y_WORD_P + 4.35)
     return outputs
 
 
@@ -777,8 +816,10 @@ DIVIDERS = {}
 WORD_PINS = side(A) + side(B)
 for net in ("OUTP", "OUTN", "DUMPP", "DUMPN"):
     wire4(REAL, net, Y_COMM + TRACKS[net], -4 * PITCH + 0.6, 4 * PITCH - 0.6, TRACK_W)
-wire4(REAL, "pha", Y_TREE["pha"], -84.0, 28.0)
-wire4(REAL, "phb", Y_TREE["phb"], -28.0, 84.0)
+wire4(REAL, "pha", Y_TREE["pha"], -84.0, -U_CONNECT)
+wire4(REAL, "phad", Y_TREE["phad"], -U_DUMP, 28.0)
+wire4(REAL, "phb", Y_TREE["phb"], U_CONNECT, 84.0)
+wire4(REAL, "phbd", Y_TREE["phbd"], -28.0, U_DUMP)
 
 # array clock, enables and divider lines across the axis
 wire4(REAL, "ckp", Y_CKP, -42.5, 42.5)
@@ -912,6 +953,8 @@ label("m5", "VSS", -U_VSS, 30.0)
 # nets the benches probe
 label("m4", "pha", -50.0, Y_TREE["pha"], pin=False)
 label("m4", "phb", 50.0, Y_TREE["phb"], pin=False)
+label("m4", "phad", 5.0, Y_TREE["phad"], pin=False)
+label("m4", "phbd", -5.0, Y_TREE["phbd"], pin=False)
 label("m4", "xa", -40.0, Y_X, pin=False)
 label("m4", "xb", 40.0, Y_X, pin=False)
 label("m4", "ena", 0.0, Y_EN["ena"], pin=False)
