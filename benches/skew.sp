@@ -23,6 +23,8 @@ xfdv   dvsrc  dvdd   bench_supply
 * Reset is released halfway between two edges of the internal clock, 2.45 ns
 * into the run, once the synchronizer has flushed its start-up state. The
 * divider starts about 2 ns later at cold, and windows count from 6.5 ns.
+* The run ends at 11 ns, so three whole windows of each sub-DAC follow that
+* start even when the divider holds its first window for an extra period.
 vck    ckin   0      pulse(0 {dvdd} 100p 25p 25p 225p 500p)
 vrst   rstin  0      pwl(0 0 2.45n 0 2.48n {dvdd})
 xdck   ckin   ck     vdrv   0      bench_driver
@@ -65,7 +67,7 @@ xdut   ck     rstn   nap    nan    nbp    nbn    outp   outn   dumpp  dumpn
 
 .control
 set num_threads=1
-tran 1p 10.5n 0 2p
+tran 1p 11n 0 2p
 
 * ------------------------------------------------------------------------------
 * Levels and measured span
@@ -73,7 +75,7 @@ tran 1p 10.5n 0 2p
 let vsup  = v(cvsrc)[0]
 let vmid  = vsup/2
 let start = 6.5n
-let stop  = 10.5n
+let stop  = 11n
 
 * ------------------------------------------------------------------------------
 * Commutations
