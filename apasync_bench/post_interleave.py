@@ -3,6 +3,9 @@
 # ==============================================================================
 """python3 -m apasync_bench.post_interleave [START]: skew_ps from the commutator gates.
 
+Each sub-DAC node is steered by its own connecting line against the other
+side's dumping line, PHA against PHBD at node A and PHB against PHAD at node B.
+
 START is the time in seconds from which windows count, 4.5e-9 unless given.
 """
 
@@ -10,7 +13,7 @@ import sys
 
 from apasync_bench.runlog import report
 from apasync_meas.errors import MeasError
-from apasync_meas.skew import skew
+from apasync_meas.skew import node_skew
 from apasync_meas.wrdata import read_wrdata
 
 # The divider has started and CVDD has settled by then in the interleave bench.
@@ -19,7 +22,8 @@ START = 4.5e-9
 
 def figures(folder, start=START):
     record = read_wrdata(folder / "phases.txt")
-    value = skew(record.scale, record.column("v(xdut.pha)"), record.column("v(xdut.phb)"), start)
+    value = node_skew(record.scale, record.column("v(xdut.pha)"), record.column("v(xdut.phbd)"),
+                      record.column("v(xdut.phb)"), record.column("v(xdut.phad)"), start)
     return {"skew_ps": abs(value) * 1e12, "skew_signed_ps": value * 1e12}
 
 

@@ -38,6 +38,29 @@ def skew(time, pha, phb, start=None):
     return float(np.mean(halves))
 
 
+def node_skew(time, pha, phbd, phb, phad, start=None):
+    """Signed skew in seconds of a commutator whose lines are split by node.
+
+    Node A is steered by PHA against PHBD and node B by PHB against PHAD, so
+    window A runs while PHA is above PHBD and window B while PHB is above
+    PHAD. Each window A is paired with the window B that opens next, and the
+    skew of a period is half the difference of their lengths, positive when
+    window A is the longer.
+    """
+    on_a = [window for window in windows(phase_crossings(time, pha, phbd), start)
+            if window.subdac == "A"]
+    on_b = [window for window in windows(phase_crossings(time, phb, phad), start)
+            if window.subdac == "A"]
+    halves = []
+    for first in on_a:
+        following = [window for window in on_b if window.start >= first.centre]
+        if following and following[0].start < first.end + first.length:
+            halves.append(0.5 * (first.length - following[0].length))
+    if not halves:
+        raise MeasError("no window A followed by a window B after the start time")
+    return float(np.mean(halves))
+
+
 def worst_skew(time, pairs, start=None):
     """Signed skew of largest magnitude over several (PHA, PHB) pairs."""
     values = [skew(time, pha, phb, start) for pha, phb in pairs]

@@ -271,3 +271,18 @@ comes with a part that is not built yet (those parts stand in
        setup slack at slow. The front end's output constraint comes with
        the front end.
      - partly
+   * - 29
+     - With ``apasync_mux`` drawn and extracted, every step window held
+       an error of about 1 LSB 150 ps to 260 ps after its crossing when
+       the other sub-DAC changed code, and the step bench settled in
+       474 ps to 501 ps over the corners.
+     - blocks settling and ramp
+     - Phase lines split into connecting and dumping lines, each from
+       its own half of the last buffer (``top-phase-line-kick.rst``), and
+       a neutralizing MIM from each sub-DAC node to the other output
+       against the coupling of the switch finger metal
+       (``mux-finger-metal-kick.rst``).
+     - ``step`` on the extracted block at every corner; ``skew`` of
+       ``signoff/apasync_mux.toml`` and ``interleave`` measure each node
+       against its own pair of lines.
+     - partly

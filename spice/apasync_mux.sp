@@ -116,8 +116,13 @@ xkfb   y      x      vdd    vss    apasync_mux_inv  wp=1u   wn=0.5u           $ 
 * slowly and the phases cross near the top of the swing. The falling phase is
 * released by the slow rise of x, which keeps the channel charge of the
 * pull-up out of the phase. Sliced as the synchronizing gate.
+*
+* Each synchronizing gate output drives two buffers of four slices, one for
+* the line that connects its sub-DAC and one for the line that dumps the
+* other, so the node swing of the dumped sub-DAC no longer kicks the line
+* that gates the connected one.
 .subckt apasync_mux_last_slice x ph vdd vss
-xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ eight give 400 um, 2.5 pF from 10 % to 90 % in 55 ps at cold
+xp     ph     x      vdd    vdd    sg13_lv_pmos w=50u   l=0.13u ng=10   $ four give 200 um for the two gates of one line
 xn1    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ slow fall, crossing at 0.94 CVDD at fast
 xn2    ph     x      vss    vss    sg13_lv_nmos w=3u    l=0.13u          $ as xn1, two draws for the phase fall
 .ends apasync_mux_last_slice
@@ -127,10 +132,6 @@ xs1    x      ph     vdd    vss    apasync_mux_last_slice
 xs2    x      ph     vdd    vss    apasync_mux_last_slice
 xs3    x      ph     vdd    vss    apasync_mux_last_slice
 xs4    x      ph     vdd    vss    apasync_mux_last_slice
-xs5    x      ph     vdd    vss    apasync_mux_last_slice
-xs6    x      ph     vdd    vss    apasync_mux_last_slice
-xs7    x      ph     vdd    vss    apasync_mux_last_slice
-xs8    x      ph     vdd    vss    apasync_mux_last_slice
 .ends apasync_mux_last
 
 * ------------------------------------------------------------------------------
@@ -147,16 +148,22 @@ xtm    ckn    ckm    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=16u ngp=8  ngn=4 
 
 * reset synchronizer
 * RSTN asserts the reset at once and releases it through two flip-flops on
-* their own clock pair. The release reaches the masters just after a rising
-* edge, while they are shut, so both enables change in the same low half
-* period.
+* their own clock pair. The release must reach both enables within the
+* period that follows the flip-flop's edge. rsts, which frees EN_A, came
+* through four stages after the flip-flop and reached the master of EN_A
+* as it shut at slow, which left EN_A and the synchronizing gate's x at mid
+* rail, so it is taken from rsb by one NOR, rsts = rsd and RSTN as before.
 xtr    ckp    ckr    cvdd_int VSS  apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2   $ 100 fF of flip-flop clocks and bus, edges near those of ckp
 xrs1   RSTN   rs1    ckp    ckr    cvdd_int VSS  apasync_mux_dff
 xrs2   rs1    rsq    ckp    ckr    cvdd_int VSS  apasync_mux_dff
-xrb1   rsq    rsb    cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ buffers the flip-flop output
+xrb1   rsq    rsb    cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2     $ drives xrb2 and the NOR input, 90 um
 xrb2   rsb    rsd    cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2     $ drives the NAND input
 xrst   rsd    RSTN   rst    cvdd_int VSS  apasync_mux_nand
-xrsts  rst    rsts   cvdd_int VSS  apasync_mux_inv  wp=16u  wn=8u  ngp=4 ngn=2    $ two NAND inputs
+xrnb   RSTN   rstnb  cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ static in use, only asserts rsts
+xrsp1  rsts   rsb    p1s    cvdd_int sg13_lv_pmos w=28u l=0.13u ng=7    $ stack of two, 14 um of pull-up as the inverter it replaces on two NAND inputs
+xrsp2  p1s    rstnb  cvdd_int cvdd_int sg13_lv_pmos w=28u l=0.13u ng=7  $ as xrsp1
+xrsn1  rsts   rsb    VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=4      $ the reset's assertion is not timed
+xrsn2  rsts   rstnb  VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=4      $ as xrsn1
 
 * divider, with the synchronizing gates as its slaves
 * EN_A follows phase B and EN_B phase A. Each y drives one NAND and one NOR,
@@ -173,7 +180,9 @@ xmb    ub     enb    ckm    ckpb   cvdd_int VSS  apasync_mux_master
 xsa    xa     ya     ena    enb    ckp    cvdd_int VSS  apasync_mux_sync
 xsb    xb     yb     enb    ena    ckp    cvdd_int VSS  apasync_mux_sync
 xla    xa     pha    cvdd_int VSS  apasync_mux_last
+xlad   xa     phad   cvdd_int VSS  apasync_mux_last
 xlb    xb     phb    cvdd_int VSS  apasync_mux_last
+xlbd   xb     phbd   cvdd_int VSS  apasync_mux_last
 
 * word clocks, CKB rising with PHA, CKA and CKD with PHB
 * Only the rising edge is timed, but every register's master is open only
@@ -181,8 +190,11 @@ xlb    xb     phb    cvdd_int VSS  apasync_mux_last
 * phase falls slowly, and a first stage that trips low held each word clock
 * high for 780 ps of the period at slow, so the first stages switch near
 * mid-rail and the pin drivers pull down at two thirds of their pull-up.
-* Each phase carries one first stage, and the dummy on the CKB side gives
-* both first stages the same load.
+* Each connecting line carries one first stage, and the dummy on the CKB side
+* gives both first stages the same load. The dumping lines carry a copy of
+* the first stage with its output open, so all four lines see the same load.
+* The copies sit in the last buffer rows on CVDD, where they draw only the
+* crossover current of the slow phase fall.
 xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ 90 fF on the phase, CKA low 310 ps at slow
 xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa
 xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=32u ngp=12 ngn=8   $ 210 fF on CKB
@@ -190,10 +202,12 @@ xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=36u ngp=16 ngn=9 
 xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=64u ngp=24 ngn=16  $ 540 fF on CKA, 32 registers
 xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
+xwad   phad   wad    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output
+xwbd   phbd   wbd    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output
 
 * commutator
-xcomm  pha    phb    NAP    NAN    NBP    NBN    OUTP   OUTN   DUMPP  DUMPN  VSS
-+      apasync_commutator
+xcomm  pha    phb    phad   phbd   NAP    NAN    NBP    NBN    OUTP   OUTN
++      DUMPP  DUMPN  VSS    apasync_commutator
 
 * CVDD decoupling
 * The rail sits behind 1 ohm, which damps the 0.5 nH feed against the

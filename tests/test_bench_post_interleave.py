@@ -17,13 +17,19 @@ PS = 1e-12
 TIME = np.arange(0.0, 10.5e-9, 0.7e-12)
 
 
-def write_phases(folder, early_ps, late_ps, switch=6.5e-9):
+def write_phases(folder, early_ps, late_ps, switch=6.5e-9, drop=None):
     """Phases whose window A is 2 x early_ps longer before switch and 2 x late_ps after it."""
     early = crossing_train(0.1e-9, 12, (500 + early_ps) * PS, (500 - early_ps) * PS)
     late = crossing_train(switch + 0.1e-9, 7, (500 + late_ps) * PS, (500 - late_ps) * PS)
     pha, phb = phase_pair(TIME, np.concatenate((early, late)))
-    rows = np.column_stack([TIME, pha, phb])
-    np.savetxt(folder / "phases.txt", rows, fmt="%.8e", header="time v(xdut.pha) v(xdut.phb)", comments="")
+    # the dumping lines follow their side's connecting line, 3 ps late
+    phad, phbd = (np.interp(TIME - 3 * PS, TIME, line) for line in (pha, phb))
+    rows = np.column_stack([TIME, pha, phb, phad, phbd])
+    header = "time v(xdut.pha) v(xdut.phb) v(xdut.phad) v(xdut.phbd)"
+    if drop:
+        keep = [index for index, name in enumerate(header.split()) if name != drop]
+        rows, header = rows[:, keep], " ".join(header.split()[index] for index in keep)
+    np.savetxt(folder / "phases.txt", rows, fmt="%.8e", header=header, comments="")
     (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
@@ -70,5 +76,12 @@ def test_garbled_start_fails(tmp_path):
 def test_start_after_the_record_fails(tmp_path):
     write_phases(tmp_path, 1.0, 1.0)
     result = run_post(tmp_path, "20e-9")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_dumping_line_fails(tmp_path):
+    write_phases(tmp_path, 1.5, 1.5, drop="v(xdut.phbd)")
+    result = run_post(tmp_path, "6.5e-9")
     assert result.returncode != 0
     assert result.stdout == ""

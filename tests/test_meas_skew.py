@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from apasync_meas import MeasError
 from apasync_meas.phases import phase_crossings, sample_centres, windows
-from apasync_meas.skew import skew, worst_skew
+from apasync_meas.skew import node_skew, skew, worst_skew
 from apasync_meas.synthetic import crossing_train, phase_pair
 
 PS = 1e-12
@@ -105,6 +105,52 @@ def test_skew_without_a_full_period_fails():
     pha, phb = skewed_phases(1.5)
     with pytest.raises(MeasError, match="no window A"):
         skew(TIME, pha, phb, 11e-9)
+
+
+# ------------------------------------------------------------------------------
+# Skew of split lines
+# ------------------------------------------------------------------------------
+
+def split_lines(node_a_ps, node_b_ps, offset_ps=7.0):
+    """PHA, PHBD, PHB, PHAD of a commutator with split lines.
+
+    Node A's windows last 500 + 2 node_a_ps ps and node B's 500 - 2 node_b_ps
+    ps, and node B's pair crosses offset_ps after node A's, so its windows
+    differ from those of PHA against PHB.
+    """
+    period = 1000 * PS
+    length_a = (500 + 2 * node_a_ps) * PS
+    length_b = (500 - 2 * node_b_ps) * PS
+    train_a = crossing_train(START, 15, length_a, period - length_a)
+    train_b = crossing_train(START + length_a + offset_ps * PS, 15, length_b, period - length_b)
+    pha, phbd = phase_pair(TIME, train_a)
+    phb, phad = phase_pair(TIME, train_b)
+    return pha, phbd, phb, phad
+
+
+@pytest.mark.parametrize("node_a_ps, node_b_ps, expected_ps", [
+    (1.0, 0.5, 1.5),
+    (-1.0, -0.5, -1.5),
+    (0.5, -1.5, -1.0),
+])
+def test_node_skew_known_both_signs(node_a_ps, node_b_ps, expected_ps):
+    pha, phbd, phb, phad = split_lines(node_a_ps, node_b_ps)
+    value = node_skew(TIME, pha, phbd, phb, phad, START - 1e-12)
+    assert value == pytest.approx(expected_ps * PS, abs=0.01 * PS)
+
+
+def test_node_skew_needs_the_other_sides_dumping_line():
+    pha, phbd, phb, phad = split_lines(1.0, 0.5, offset_ps=20.0)
+    right = node_skew(TIME, pha, phbd, phb, phad, START - 1e-12)
+    swapped = node_skew(TIME, pha, phad, phb, phbd, START - 1e-12)
+    assert right == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert abs(swapped - right) > 1.0 * PS
+
+
+def test_node_skew_without_a_full_period_fails():
+    pha, phbd, phb, phad = split_lines(1.0, 0.5)
+    with pytest.raises(MeasError):
+        node_skew(TIME, pha, phbd, phb, phad, 11.5e-9)
 
 
 # ------------------------------------------------------------------------------

@@ -26,3 +26,14 @@ in place of 126.06 um), which raises every unit by about 1.5 %.
 The step bench then read 7.878 mA at slow and 7.980 mA at cold, a smaller
 rise than the width, because the drain current is not linear in finger
 width.
+
+4. Second trim
+--------------
+
+With the neutralizing capacitors of ``mux-finger-metal-kick.rst`` drawn
+the step bench read 7.832 mA at slow, 8 uA under the row, and 7.999 mA at
+typical, 7.942 mA at cold and 8.032 mA at fast. The settled window
+centres at slow still hold a little of each commutation's tail, which the
+capacitors now carry to both outputs. The reference source's fingers are
+2 % narrower (123.5 um in 26 fingers), and the step bench then read
+7.881 mA at slow.

@@ -26,13 +26,17 @@ The CVDD rail behind the last buffers stayed within 1 mV during the dip.
 3. Fix
 ------
 
-Not built yet. A schematic experiment split each last buffer into two
-halves of four slices that share the synchronizing gate's output, one
-driving the connect devices of its sub-DAC and the other the dump devices
-of the other sub-DAC, so that a dumped node reaches only a line that no
-connected device shares. In the same bench at typical the error in the
-window then stayed within 0.29 LSB and every step settled in 78 to 83 ps.
-At fast the same experiment settled three steps in 66 to 165 ps, and the
-up step on A read 493 ps from a 0.51 LSB error in the last 20 ps before the
-next crossing. The split needs a new drawing of ``apasync_mux`` with equal
-loads on all four lines.
+Each last buffer is split into two halves of four slices that share the
+synchronizing gate's output, one driving the connect devices of its sub-DAC
+(PHA, PHB) and the other the dump devices of the other sub-DAC (PHAD,
+PHBD), so that a dumped node reaches only a line that no connected device
+shares. The dumping lines carry a copy of the word clock first stage, so
+all four lines have the same load, and each line reaches its pair strap
+over a 42 um tree. In the same bench at typical on the schematic the error
+in the window then stayed within 0.29 LSB and every step settled in 78 to
+83 ps. At fast the up step on A read 493 ps from a 0.51 LSB error in the
+last 20 ps before the next crossing.
+
+With the split drawn and extracted the step bench at typical settled in
+250 ps to 267 ps, and the kick of about 1 LSB stayed. Its second path, the
+finger metal of the switches, is in ``mux-finger-metal-kick.rst``.

@@ -48,17 +48,27 @@ was measured. Each attempt's cause and change are in the note it names.
        traced (that drawing's word clocks were still skewed as before
        attempt 3)
      - ``signoff sim signoff/apasync.toml step``, typical and slow
+   * - 5
+     - The split of attempt 4 joined with the word clocks of attempt 3
+     - 267 ps at typical, 363 ps at slow, 473 ps at cold, 502 ps at fast;
+       the kick of about 1 LSB stayed in the window
+     - ``signoff sim signoff/apasync.toml step``, all four corners
+   * - 6
+     - A neutralizing MIM from each sub-DAC node to the other output
+       (``mux-finger-metal-kick.rst``), reference trimmed for the full
+       scale (``analog-full-scale-low.rst``)
+     - 125 ps at typical, 171 ps at slow, 475 ps at cold, 501 ps at fast
+     - ``signoff sim signoff/apasync.toml step``, all four corners
 
 3. Open
 -------
 
-In the crossings run, whose configuration simulates the schematic of
-``apasync_mux``, the step bench settled in 269 ps at the cold corner,
-against 490 ps with the extracted block at the same corner. After
-attempt 3 the retiming path meets its budget and the sub-DAC nodes
-are close to their level when connected, so the remaining error comes
-from inside the connected window and from the drawn block. The
-phase-line kick measured on the schematic (``top-phase-line-kick.rst``) is
-the traced cause so far, and the split
-drawn in attempt 4 needs the word clock sizing of attempt 3 before it can
-be judged.
+After attempt 6 the window holds no kick at typical and slow, and the
+steps settle well inside the row there. At cold the two steps of sub-DAC
+B, and at fast every step, still read the window's length: the error
+leaves the band again in the last 40 ps before the next crossing, by up to
+0.85 LSB at cold and 1.2 LSB at fast, while the phases move. In those
+windows the sub-DAC connected next has just changed code, and its node is
+1.7 LSB to 2.8 LSB from its level when connected (``node_at_connect``);
+the settled windows hold no such change. Faster node recovery has not
+been tried against it.
