@@ -65,9 +65,9 @@ cckd   ckd    0      50f                                    $ pin load of the da
 xdut   ck     rstn   nap    nan    nbp    nbn    outp   outn   dumpp  dumpn
 +      cka    ckb    ckd    cvdd   dvdd   0      apasync_mux
 
-* Steps are capped at 5 ps. On six slow mismatch samples of the extracted
-* block the skew read 0.000 ps to 0.057 ps less than with a 2 ps cap, in half
-* the time (doc/cpu_time.rst).
+* Steps are capped at 5 ps. On ten slow mismatch samples of the extracted
+* block the skew differed by 0.000 ps to 0.057 ps from a run with a 2 ps cap
+* (worst of ten 0.697 ps against 0.748 ps), in half the time.
 .control
 set num_threads=1
 tran 1p 11n 0 5p
