@@ -38,7 +38,9 @@ clean-clone runs named.
      - 0.69 LSB at typical, 0.61 LSB at slow, 0.23 LSB at cold,
        0.28 LSB at fast
      - ``signoff sim signoff/apasync.toml ramp``, all four corners,
-       before the reset release change of ``mux-reset-release-race.rst``
+       before the reset release change of ``mux-reset-release-race.rst``;
+       with it, 0.68 LSB, 0.56 LSB, 0.23 LSB and 0.27 LSB in the
+       clean-clone run of commit b2fea6a
 
 3. Open
 -------

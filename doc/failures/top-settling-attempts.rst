@@ -57,8 +57,11 @@ was measured. Each attempt's cause and change are in the note it names.
      - A neutralizing MIM from each sub-DAC node to the other output
        (``mux-finger-metal-kick.rst``), reference trimmed for the full
        scale (``analog-full-scale-low.rst``)
-     - 125 ps at typical, 171 ps at slow, 475 ps at cold, 501 ps at fast
-     - ``signoff sim signoff/apasync.toml step``, all four corners
+     - 125 ps at typical, 171 ps at slow, 475 ps at cold, 501 ps at fast;
+       with the reset release of ``mux-reset-release-race.rst`` as well,
+       126 ps, 166 ps, 471 ps and 501 ps
+     - ``signoff sim signoff/apasync.toml step``, all four corners; the
+       clean-clone run of commit b2fea6a
 
 3. Open
 -------
@@ -69,6 +72,7 @@ B, and at fast every step, still read the window's length: the error
 leaves the band again in the last 40 ps before the next crossing, by up to
 0.85 LSB at cold and 1.2 LSB at fast, while the phases move. In those
 windows the sub-DAC connected next has just changed code, and its node is
-1.7 LSB to 2.8 LSB from its level when connected (``node_at_connect``);
+1.2 LSB to 2.7 LSB from its level when connected (``node_at_connect``
+in the clean-clone run of b2fea6a);
 the settled windows hold no such change. Faster node recovery has not
 been tried against it.

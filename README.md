@@ -17,13 +17,13 @@ The signal path is shown below.
 
 ```
  CK 2 GHz ─┬─► divider ──► (enables) ─┐
-           └──── CK trunk ────────────► synchronizing array ─► last buffers ─► PHA, PHB (CVDD)
+           └──── CK trunk ────────────► synchronizing array ─► last buffers ─► PHA, PHBD / PHB, PHAD (CVDD)
                                                                    │
                                          word clocks CKA, CKB, CKD ◄┘ (DVDD buffers)
  DA[5:0] ─► input register (CKA) ─► 3-to-7 decoder ─► retiming register (CKA) ─► drivers ─► cells ─┐ sub-DAC A
  DB[5:0] ─► input register (CKA) ─► 3-to-7 decoder ─► retiming register (CKB) ─► drivers ─► cells ─┤ sub-DAC B
  IREF ─► shared bias (VBN, VBC to both sub-DACs and the keep-alive cells)                          │
-                                                commutator (8 switches) ◄──────────────────────────┘
+                         commutator (8 switches, 4 neutralizing MIMs) ◄────────────────────────────┘
                                 OUTP/OUTN (50 Ω on die) ◄──┴──► DUMPP/DUMPN (25 Ω replica loads)
 ```
 
@@ -62,8 +62,8 @@ so its decoder has a whole word period at every corner.
 
 ## 3 Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit e7b3dcc
-on 2026-12-23. Every whole-circuit bench simulates `apasync_mux` extracted
+Every figure below comes from the clean-clone `.ci/run` of commit b2fea6a
+on 2026-12-24. Every whole-circuit bench simulates `apasync_mux` extracted
 from its layout and the other blocks as schematics. The static figures come
 from the analog path at DC, which holds no part of `apasync_mux` but its
 commutator schematic. The rows that are not met, and the parts not built
@@ -72,23 +72,30 @@ corner.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
-| Settling to 0.5 LSB (400 ps)         | 477 ps     | 459 ps     | 490 ps     | 499 ps     | extracted mux |
-| Full scale (7.84 mA to 8.16 mA)      | 7.992 mA   | 7.878 mA   | 7.980 mA   | 8.026 mA   | extracted mux |
-| Swing (0.36 V to 0.44 V)             | 0.401 V    | 0.416 V    | 0.418 V    | 0.382 V    | extracted mux |
-| Ramp error (0.5 LSB)                 | 0.75 LSB   | 1.57 LSB   | 1.33 LSB   | 0.31 LSB   | extracted mux |
-| 0.9 GHz sequence error (0.5 LSB)     | 0.27 LSB   | 0.33 LSB   | 0.28 LSB   | 0.09 LSB   | extracted mux |
-| Power at 2 GS/s (60 mW)              | 42.6 mW    | 35.1 mW    | 34.9 mW    | 51.1 mW    | extracted mux |
-| Phase skew (2 ps), worst of 10       | 0.56 ps    | 0.94 ps    | 0.83 ps    | 0.38 ps    | extracted mux |
+| Settling to 0.5 LSB (400 ps)         | 126 ps     | 166 ps     | 471 ps     | 501 ps     | extracted mux |
+| Full scale (7.84 mA to 8.16 mA)      | 8.049 mA   | 7.881 mA   | 7.995 mA   | 8.089 mA   | extracted mux |
+| Swing (0.36 V to 0.44 V)             | 0.404 V    | 0.416 V    | 0.419 V    | 0.385 V    | extracted mux |
+| Ramp error (0.5 LSB)                 | 0.68 LSB   | 0.56 LSB   | 0.23 LSB   | 0.27 LSB   | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.20 LSB   | 0.16 LSB   | 0.12 LSB   | 0.09 LSB   | extracted mux |
+| Power at 2 GS/s (60 mW)              | 43.3 mW    | 35.6 mW    | 35.5 mW    | 51.9 mW    | extracted mux |
+| Phase skew (2 ps), worst of 10       | 0.34 ps    | 0.69 ps    | 0.78 ps    | 0.19 ps    | extracted mux |
 
-Over 30 mismatch samples at typical the analog path at DC (schematic) gave
-at worst 0.033 LSB INL and 0.031 LSB DNL for sub-DAC A, 0.036 LSB and
-0.041 LSB for sub-DAC B, and a full-scale mismatch of 0.10 %, all met. The
-skew ranged from 0.013 ps to 0.94 ps over 40 runs, the worst at slow.
-Settling is missed at every corner, and the same bench settled in 269 ps
-at cold with the schematic of `apasync_mux` (`doc/crossings.rst`,
-`doc/failures/top-settling-attempts.rst`). The ramp is missed at typical,
-slow and cold and has not been traced. Image, SFDR and the model
-agreement wait for the real-number model.
+The full scale is judged at typical and the power at typical; the other
+corners are printed by the same benches. Over 30 mismatch samples at
+typical the analog path at DC (schematic) gave at worst 0.033 LSB INL and
+0.039 LSB DNL for sub-DAC A, 0.034 LSB and 0.028 LSB for sub-DAC B, and a
+full-scale mismatch of 0.11 %, all met. The skew of the interleave bench
+ranged from 0.001 ps to 0.78 ps over 40 runs, the worst at cold, and
+`signoff/apasync_mux.toml` gave 0.002 ps to 0.78 ps for the block alone;
+the stretch goal of 0.5 ps is missed at slow and cold. Settling is met at
+typical and slow and missed at cold and fast, where the error leaves the
+band in the last 40 ps of the window
+(`doc/failures/top-settling-attempts.rst`). The ramp is missed at typical
+and slow, next to its two wraps (`doc/failures/top-ramp-attempts.rst`).
+The dumped sub-DAC's switch gates move 156 ps, 247 ps, 251 ps and 107 ps
+after the crossing at typical, slow, cold and fast, 1 ps over the plan's
+250 ps at cold, with 98 ps of ordering margin at fast. Image, SFDR and
+the model agreement wait for the real-number model.
 
 ## 4 Use
 
