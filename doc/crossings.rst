@@ -43,7 +43,10 @@ outside sign-off. The crossings are listed below.
 ==========
 
 The run was made on commit 6ccb788 on 2026-12-23, before the reference
-source was narrowed by 1.5 % (``doc/failures/analog-full-scale-low.rst``).
+source was narrowed by 1.5 % and then 2 %
+(``doc/failures/analog-full-scale-low.rst``), before the phase lines were
+split by node, the neutralizing capacitors drawn and the reset release
+moved (commit be2c23c). It has not been repeated since.
 Its configuration simulates the schematic of ``apasync_mux``, so the step
 figures are schematic figures. The register hold test was not run at the
 crossings, because its deck has no AVDD supply for the crossings' supply
