@@ -42,15 +42,16 @@ outside sign-off. The crossings are listed below.
 2. Results
 ==========
 
-The run was made on commit 6ccb788 on 2026-12-23, before the reference
-source was narrowed by 1.5 % and then 2 %
-(``doc/failures/analog-full-scale-low.rst``), before the phase lines were
-split by node, the neutralizing capacitors drawn and the reset release
-moved (commit be2c23c). It has not been repeated since.
-Its configuration simulates the schematic of ``apasync_mux``, so the step
-figures are schematic figures. The register hold test was not run at the
-crossings, because its deck has no AVDD supply for the crossings' supply
-setting. The table below gives the figures that bear on the rows.
+The run was made on commit f7d02f9 on 2026-12-24 with
+
+    signoff sim benches/crossings.toml node subdac skew step --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives --out build/sim/crossings -j 8
+
+which is ``make crossings`` with eight runs at a time. Its configuration
+simulates ``apasync_mux`` extracted from its layout, as sign-off does, so
+the step and skew figures are extracted figures. The register hold test
+was not run at the crossings, because its deck has no AVDD supply for the
+crossings' supply setting. The table below gives the figures that bear on
+the rows.
 
 .. list-table::
    :header-rows: 1
@@ -61,39 +62,44 @@ setting. The table below gives the figures that bear on the rows.
      - slow_low_passives
      - fast_high_passives
    * - step: settling (limit 400 ps)
-     - 269 ps
-     - 202 ps
-     - 269 ps
-     - 156 ps
+     - 471 ps
+     - 130 ps
+     - 149 ps
+     - 502 ps
    * - step: full scale (7.84 mA to 8.16 mA)
-     - 7.794 mA
-     - 7.955 mA
-     - 7.719 mA
-     - 7.881 mA
+     - 7.995 mA
+     - 8.130 mA
+     - 7.864 mA
+     - 8.096 mA
    * - step: swing (0.36 V to 0.44 V)
-     - 0.408 V
-     - 0.381 V
-     - 0.370 V
-     - 0.413 V
+     - 0.419 V
+     - 0.390 V
+     - 0.377 V
+     - 0.424 V
    * - step: crossing to switch gates, A and B (250 ps)
-     - 234 ps, 218 ps
-     - 154 ps, 144 ps
-     - 233 ps, 215 ps
-     - 103 ps, 97 ps
+     - 251 ps, 236 ps
+     - 161 ps, 151 ps
+     - 247 ps, 231 ps
+     - 108 ps, 102 ps
+   * - step: ordering margin, worst (30 ps)
+     - 233 ps
+     - 148 ps
+     - 228 ps
+     - 99 ps
    * - step: cascode drain-source voltage, lowest
-     - 0.115 V
-     - 0.228 V
-     - 0.166 V
-     - 0.357 V
+     - 0.112 V
+     - 0.226 V
+     - 0.163 V
+     - 0.354 V
    * - subdac: code error
      - 0.20 LSB
      - 0.15 LSB
-     - 0.33 LSB
+     - 0.34 LSB
      - 0.11 LSB
-   * - subdac: CKR to switch gates
+   * - subdac: clock to switch gates
      - 190 ps
      - 119 ps
-     - 182 ps
+     - 183 ps
      - 80 ps
    * - subdac: retiming setup slack
      - 208 ps
@@ -101,48 +107,51 @@ setting. The table below gives the figures that bear on the rows.
      - 221 ps
      - 376 ps
    * - subdac: source drain-source margin, worst
-     - 4.7 mV
+     - 4.6 mV
      - 1.6 mV
-     - -18.4 mV
-     - 35.3 mV
+     - -18.3 mV
+     - 35.2 mV
    * - node: full-scale node time constant
-     - 34.6 ps
-     - 33.9 ps
-     - 34.0 ps
-     - 32.3 ps
+     - 33.6 ps
+     - 33.2 ps
+     - 32.8 ps
+     - 31.7 ps
    * - node: cascode drain-source voltage, lowest
-     - 0.035 V
-     - 0.136 V
-     - 0.065 V
-     - 0.275 V
+     - 0.034 V
+     - 0.133 V
+     - 0.063 V
+     - 0.269 V
    * - skew: phase skew, no mismatch
-     - 0.035 ps
-     - 0.013 ps
-     - 0.040 ps
-     - 0.026 ps
+     - 0.058 ps
+     - 0.023 ps
+     - 0.039 ps
+     - 0.038 ps
+   * - skew: crossing level against CVDD
+     - 0.930
+     - 0.907
+     - 0.921
+     - 0.912
    * - skew: word clocks low, CKA
-     - 313 ps
-     - 392 ps
-     - 312 ps
-     - 445 ps
+     - 309 ps
+     - 398 ps
+     - 308 ps
+     - 447 ps
 
 3. Findings
 ===========
 
-Every block kept working at every crossing. The full scale was under its
-range at slow_cold and at slow_low_passives. At slow_low_passives the subdac
-bench found the unit sources 18 mV under their saturation margin. The
-shift resistor of the bias sets that margin and drops less at the low
-resistor corner, which is the likely cause, not traced further. The 1.5 %
-narrower reference raised the full scale at slow by 0.55 % in the step
-bench, and the cold corner, which is the slow_cold crossing, then read
-7.980 mA with the extracted block. It does not bring slow_low_passives
-(7.719 mA) into its range. That case stands in ``signoff/pending`` under ``crossing_full_scale``.
-
-The node bench's cascode voltage at slow_cold (0.035 V) is taken with a
-side at full scale and keep-alive together. The whole circuit's step bench
-at the same crossing keeps 0.115 V.
-
-The subdac bench's ``tq`` figure was not measured at any crossing (its
-measure ran out of its interval), and the configuration lets that one
-figure fail.
+Every block kept working at every crossing. slow_cold is the sign-off
+corner cold and repeats its figures. Settling is missed at slow_cold and
+at fast_high_passives, as at the sign-off corners cold and fast, with the
+error in the last 40 ps of the window
+(``doc/failures/top-settling-attempts.rst``). The full scale is in its
+range at every crossing; slow_low_passives, which read 7.719 mA before the
+reference was narrowed by 2 % and the commutator changed, now reads
+7.864 mA. At slow_low_passives the subdac bench still finds the unit
+sources 18 mV under their saturation margin. The shift resistor of the
+bias sets that margin and drops less at the low resistor corner, which is
+the likely cause, not traced further. The node bench reads 0.034 V and
+0.063 V of cascode drain-source voltage at slow_cold and
+slow_low_passives, where the whole-circuit step bench keeps 0.112 V and
+0.163 V; why the two benches differ was not read. The retiming path of sub-DAC A is 1 ps over its
+250 ps at slow_cold, as at cold (``signoff/pending``).
