@@ -462,14 +462,13 @@ def word_tap(f, n):
     outputs, gates, x0p, x0n = [], [], U_WORD + 4 * STRIPES, n1.right + 0.8
     for wn, nn, np_, out in drivers:
         x0n = x0p + STRIPES * math.ceil(max(0.0, x0n - x0p) / STRIPES - 1e-6)
-        p_width = 0.68 + np_ * 0.13 + (np_ - 1) * 0.38
         nmos, pmos, gate, u = inverter(f, x0n, wn, nn, 4.0, np_, out, w, x0p=x0p)
         via(f, "v3", gate, Y_WORD, pads=False)
         wire3(f, w, gate, Y_WORD, nmos.gate_y)
         outputs.append((out, u))
         gates.append(gate)
         x0n = nmos.right + 0.8
-        x0p += p_width + 0.8
+        x0p = pmos.right + 0.8
     assert x0p < U_DVDD - 1.0, "the word clock drivers reach the DVDD spine"
     wire4(f, w, Y_WORD, u_out, max(gates))
     via(f, "v3", u_out, Y_WORD, pads=False)

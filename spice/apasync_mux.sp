@@ -160,7 +160,7 @@ xrb1   rsq    rsb    cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2     $ d
 xrb2   rsb    rsd    cvdd_int VSS  apasync_mux_inv  wp=8u   wn=4u  ngp=2     $ drives the NAND input
 xrst   rsd    RSTN   rst    cvdd_int VSS  apasync_mux_nand
 xrnb   RSTN   rstnb  cvdd_int VSS  apasync_mux_inv  wp=2u   wn=1u            $ static in use, only asserts rsts
-xrsp1  rsts   rsb    p1s    cvdd_int sg13_lv_pmos w=28u l=0.13u ng=7    $ stack of two, 14 um of pull-up as the inverter it replaces on two NAND inputs
+xrsp1  rsts   rsb    p1s    cvdd_int sg13_lv_pmos w=28u l=0.13u ng=7    $ stack of two, 14 um of pull-up on two NAND inputs, near the 16 um of the inverter it replaces
 xrsp2  p1s    rstnb  cvdd_int cvdd_int sg13_lv_pmos w=28u l=0.13u ng=7  $ as xrsp1
 xrsn1  rsts   rsb    VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=4      $ the reset's assertion is not timed
 xrsn2  rsts   rstnb  VSS    VSS    sg13_lv_nmos w=16u l=0.13u ng=4      $ as xrsn1
