@@ -9,7 +9,7 @@ import numpy as np
 
 from apasync_bench.alignment import first_sample_window
 from apasync_bench.runlog import report, supply
-from apasync_bench.sequences import SETTLING_SAMPLES, sine_samples
+from apasync_bench.sequences import SETTLING_SAMPLES, SINE_LENGTH, sine_samples
 from apasync_meas.ramp import line_errors
 from apasync_meas.wrdata import read_wrdata
 
@@ -22,8 +22,10 @@ def figures(folder, dvdd):
     crossings, first, setup = first_sample_window(
         time, record.column("v(xdut.xmux.pha)"), record.column("v(xdut.xmux.phb)"),
         record.column("v(xdut.cka)"), record.column("v(da5)"), samples, dvdd)
+    # the power run plays one repeat of the sequence after the settling samples
     start = crossings.time[first + SETTLING_SAMPLES] - 1e-12
-    errors = line_errors(time, out, crossings, samples[SETTLING_SAMPLES:], start)
+    played = samples[SETTLING_SAMPLES:SETTLING_SAMPLES + SINE_LENGTH]
+    errors = line_errors(time, out, crossings, played, start)
     worst = int(np.argmax(np.abs(errors)))
     return {"sequence_error_lsb": float(np.abs(errors[worst])),
             "sequence_error_sample": float(SETTLING_SAMPLES + worst),

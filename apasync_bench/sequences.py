@@ -61,7 +61,7 @@ def ramp_samples():
     up = list(range(RAMP_TOP + 1))
     down = list(range(RAMP_TOP - 1, -1, -1))
     wraps = [0, RAMP_TOP, 0]
-    tail = [1, 2, 3, 4, 5, 6, 7, 8]
+    tail = [1, 2, 3, 4]    # two samples on each sub-DAC after the last wrap
     return up + [0] + down + wraps + tail
 
 

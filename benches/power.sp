@@ -3,15 +3,21 @@ apasync power at 2 GS/s
 * power.sp                     supply power playing the 0.9 GHz sine
 * ==============================================================================
 * The 0.9 GHz sequence repeats every 20 samples (10 ns). Power is the mean
-* over three repeats after the divider start and eight settling samples. The
-* post script reads the same run at its sample centres.
+* over one repeat after the divider start and eight settling samples, while
+* the data source goes on launching words. The post script reads the same
+* run at its sample centres.
+*
+* The bench once averaged three repeats up to the last sample. At typical
+* the three repeats took 43.41, 43.42 and 42.73 mW: in the last one the data
+* source had no words left to launch, so the input registers and decoders
+* stood still and DVDD fell by 0.68 mW.
 
 .include common/stimulus.sp
 .include common/harness.sp
 .include stimulus/sine.sp
 .include ../spice/apasync.sp
 
-.param tck0=200p trst=2.45n
+.param tck0=200p trst=1.45n
 
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
 +      offer={offer}
@@ -23,13 +29,13 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
 * The first sample plays about 3 ns after the launch, so the mean is taken
-* from eight samples later over three repeats.
-let tstop = $launch + 37.5n
+* from eight samples later over one repeat.
+let tstop = $launch + 17.5n
 tran 20p $&tstop
 
 * The transient is the current plot now, so the window is set after it.
 let start = $launch + 7n
-let stop = $launch + 37n
+let stop = $launch + 17n
 
 let p_avdd = -v(avdd_src) * i(vavdd)
 let p_dvdd = -v(dvdd_src) * i(vdvdd)

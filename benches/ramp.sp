@@ -11,7 +11,7 @@
 .include ../spice/apasync.sp
 
 * RSTN is released once the reset synchronizer has flushed its start-up state.
-.param tck0=200p trst=2.45n
+.param tck0=200p trst=1.45n
 
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_ramp
 +      offer={offer}
@@ -21,7 +21,7 @@ xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_ramp
 .control
 set num_threads=1
 save v(outp) v(outn) v(ck) v(da5) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka)
-let tstop = $launch + 72.5n
+let tstop = $launch + 70.5n
 tran 20p $&tstop
 set wr_singlescale
 set wr_vecnames

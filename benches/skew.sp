@@ -20,13 +20,14 @@ xfdv   dvsrc  dvdd   bench_supply
 * ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
-* Reset is released halfway between two edges of the internal clock, 2.45 ns
-* into the run, once the synchronizer has flushed its start-up state. The
-* divider starts about 2 ns later at cold, and windows count from 6.5 ns.
-* The run ends at 11 ns, so three whole windows of each sub-DAC follow that
-* start even when the divider holds its first window for an extra period.
+* Reset is released halfway between two edges of the internal clock, 1.45 ns
+* into the run, after three clock edges have flushed the synchronizer's
+* start-up state. The divider starts about 2 ns later at cold, and windows
+* count from 5.5 ns. The run ends at 10 ns, so three whole windows of each
+* sub-DAC follow that start even when the divider holds its first window for
+* an extra period.
 vck    ckin   0      pulse(0 {dvdd} 100p 25p 25p 225p 500p)
-vrst   rstin  0      pwl(0 0 2.45n 0 2.48n {dvdd})
+vrst   rstin  0      pwl(0 0 1.45n 0 1.48n {dvdd})
 xdck   ckin   ck     vdrv   0      bench_driver
 xdrst  rstin  rstn   vdrv   0      bench_driver
 
@@ -70,15 +71,15 @@ xdut   ck     rstn   nap    nan    nbp    nbn    outp   outn   dumpp  dumpn
 * (worst of ten 0.697 ps against 0.748 ps), in half the time.
 .control
 set num_threads=1
-tran 1p 11n 0 5p
+tran 1p 10n 0 5p
 
 * ------------------------------------------------------------------------------
 * Levels and measured span
 * ------------------------------------------------------------------------------
 let vsup  = v(cvsrc)[0]
 let vmid  = vsup/2
-let start = 6.5n
-let stop  = 11n
+let start = 5.5n
+let stop  = 10n
 
 * ------------------------------------------------------------------------------
 * Commutations

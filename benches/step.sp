@@ -13,7 +13,7 @@
 * Timing
 * ------------------------------------------------------------------------------
 * RSTN is released once the reset synchronizer has flushed its start-up state.
-.param tck0=200p trst=2.45n
+.param tck0=200p trst=1.45n
 
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_step
 +      offer={offer}

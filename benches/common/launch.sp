@@ -6,18 +6,21 @@
 * every corner. A short first run finds a CKA edge, and the data source then
 * launches each word half a word period before the CKA edge that captures
 * it. The launch time is kept in the variable launch for the main run.
+* With RSTN released at 1.45 ns, CKA first rose at 3.54 ns at typical and
+* at 5.20 ns at slow and cold in the step bench, so the first run ends
+* 0.8 ns after the latest of them.
 
 .param offer=6n
 
 .control
 set num_threads=1
 save v(xdut.cka) v(dvdd_src)
-tran 20p 6.5n
+tran 20p 6n
 let vmid = v(dvdd_src)[0]/2
 let edge = 0
-meas tran edge when v(xdut.cka)=$&vmid rise=1 td=4.5n
-if edge < 4.5n
-  echo "error: no CKA edge from 4.5 ns to 6.5 ns, the divider has not started"
+meas tran edge when v(xdut.cka)=$&vmid rise=1 td=3.5n
+if edge < 3.5n
+  echo "error: no CKA edge from 3.5 ns to 6 ns, the divider has not started"
   quit 1
 end
 let first = edge + 0.5n
