@@ -51,7 +51,9 @@ simulates ``apasync_mux`` extracted from its layout, as sign-off does, so
 the step and skew figures are extracted figures. The register hold test
 was not run at the crossings, because its deck has no AVDD supply for the
 crossings' supply setting. The table below gives the figures that bear on
-the rows.
+the rows. Since this run, commit 4fc9ccf releases RSTN 1 ns earlier in the
+step and skew decks and starts the skew windows 1 ns earlier; the
+crossings were not run again with those decks.
 
 .. list-table::
    :header-rows: 1

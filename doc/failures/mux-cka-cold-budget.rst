@@ -17,8 +17,8 @@ was 71 ps at cold against 59 ps for CKB, in the interleave bench's first
 sample. The slower edge costs A 4.6 ps in the word clock and 8.9 ps in
 the register against B.
 
-3. Attempt
-----------
+3. First attempt
+----------------
 
 The CKA driver's pull-up was widened from 96 um to 128 um, and the dummy
 on the CKB side from 64 um to 96 um so both first stages keep equal loads.
@@ -27,3 +27,41 @@ cold the whole circuit found no operating point (dynamic and true gmin
 stepping and source stepping failed, as in
 ``top-cold-operating-point.rst``), so the change was taken back. The path
 stays 1 ps over at cold.
+
+4. Second and third attempts
+----------------------------
+
+The CKA driver's pull-up was widened to 112 um and then to 104 um, each
+time with the dummy on the CKB side widened by as much, so it still equals
+the CKA and CKD drivers less the CKB driver. Both drawings were DRC- and
+LVS-clean. With 112 um the step, ramp and power benches found their
+operating points at every corner, and with 104 um the step bench did. ``signoff sim signoff/apasync.toml step`` gave the figures
+below, against the clean-clone run of commit 4fc9ccf with 96 um.
+
++------------------------------------+----------+----------+----------+
+| Figure                             | 96 um    | 104 um   | 112 um   |
++====================================+==========+==========+==========+
+| A, crossing to switch gates, slow  | 246.9 ps | 242.4 ps | 239.3 ps |
++------------------------------------+----------+----------+----------+
+| A, crossing to switch gates, cold  | 251.1 ps | 246.6 ps | 244.1 ps |
++------------------------------------+----------+----------+----------+
+| A, register, slow                  | 100.0 ps | 97.7 ps  | 95.8 ps  |
++------------------------------------+----------+----------+----------+
+| settling, typical                  | 126.0 ps | 500.8 ps | 499.0 ps |
++------------------------------------+----------+----------+----------+
+| settling, cold                     | 471.5 ps | 472.7 ps | 474.5 ps |
++------------------------------------+----------+----------+----------+
+
+Both met the 250 ps, but at typical the step down on sub-DAC B no longer
+settled. In that window sub-DAC A, dumped, changes from 63 to 0 as well,
+and connects at the window's end. The output at that crossing, read
+against the settled windows at the same point, was off by about 0.46 LSB
+with 96 um and by about 0.88 LSB with 112 um, over the 0.5 LSB bound, so
+the whole window counts as unsettled. The earlier CKA edge moved A's
+switch gates earlier (347 ps before its connection at typical against
+343 ps); how that moves A's node at the crossing was not traced further.
+The typical settling of 126 ps thus rests on about 0.04 LSB at the end of
+that one window, the same node recovery that sets the settling at cold
+and fast (``top-settling-attempts.rst``). Both changes were taken back:
+the settling row binds, the 250 ps is the plan's split, and the path
+stays 1 ps over at cold until the node recovery is mended.

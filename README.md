@@ -56,13 +56,13 @@ so its decoder has a whole word period at every corner.
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
 | capture edge of DA and DB                  | CKA rising, in phase with CKD |
-| data change in the benches                 | 4.39 ns + n ns, between CKD edges of either divider phase |
+| data change in the benches                 | half a word period before the CKA edge that captures it; first at 4.03 ns at typical, 5.70 ns at slow and cold, 4.94 ns at fast, then every 1 ns |
 | latency, capture to output window, DA      | 1.5 ns                |
 | latency, capture to output window, DB      | 2.0 ns                |
 
 ## 3 Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit b2fea6a
+Every figure below comes from the clean-clone `.ci/run` of commit 4fc9ccf
 on 2026-12-24. Every whole-circuit bench simulates `apasync_mux` extracted
 from its layout and the other blocks as schematics. The static figures come
 from the analog path at DC, which holds no part of `apasync_mux` but its
@@ -72,13 +72,13 @@ corner.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
-| Settling to 0.5 LSB (400 ps)         | 126 ps     | 166 ps     | 471 ps     | 501 ps     | extracted mux |
-| Full scale (7.84 mA to 8.16 mA)      | 8.049 mA   | 7.881 mA   | 7.995 mA   | 8.089 mA   | extracted mux |
+| Settling to 0.5 LSB (400 ps)         | 126 ps     | 167 ps     | 472 ps     | 502 ps     | extracted mux |
+| Full scale (7.84 mA to 8.16 mA)      | 8.049 mA   | 7.884 mA   | 7.997 mA   | 8.092 mA   | extracted mux |
 | Swing (0.36 V to 0.44 V)             | 0.404 V    | 0.416 V    | 0.419 V    | 0.385 V    | extracted mux |
-| Ramp error (0.5 LSB)                 | 0.68 LSB   | 0.56 LSB   | 0.23 LSB   | 0.27 LSB   | extracted mux |
-| 0.9 GHz sequence error (0.5 LSB)     | 0.20 LSB   | 0.16 LSB   | 0.12 LSB   | 0.09 LSB   | extracted mux |
-| Power at 2 GS/s (60 mW)              | 43.3 mW    | 35.6 mW    | 35.5 mW    | 51.9 mW    | extracted mux |
-| Phase skew (2 ps), worst of 10       | 0.34 ps    | 0.69 ps    | 0.78 ps    | 0.19 ps    | extracted mux |
+| Ramp error (0.5 LSB)                 | 0.68 LSB   | 0.57 LSB   | 0.24 LSB   | 0.28 LSB   | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.19 LSB   | 0.15 LSB   | 0.11 LSB   | 0.08 LSB   | extracted mux |
+| Power at 2 GS/s (60 mW)              | 43.5 mW    | 35.8 mW    | 35.6 mW    | 52.2 mW    | extracted mux |
+| Phase skew (2 ps), worst of 10       | 0.34 ps    | 0.70 ps    | 0.78 ps    | 0.19 ps    | extracted mux |
 
 The full scale is judged at typical and the power at typical; the other
 corners are printed by the same benches. Over 30 mismatch samples at
@@ -94,7 +94,10 @@ band in the last 40 ps of the window
 and slow, next to its two wraps (`doc/failures/top-ramp-attempts.rst`).
 The dumped sub-DAC's switch gates move 156 ps, 247 ps, 251 ps and 107 ps
 after the crossing at typical, slow, cold and fast, 1 ps over the plan's
-250 ps at cold, with 98 ps of ordering margin at fast. Image, SFDR and
+250 ps at cold, with 97 ps of ordering margin at fast. A wider CKA driver
+met the 250 ps but broke the typical settling, whose step down on sub-DAC
+B is within about 0.04 LSB of its bound at the end of its first window
+(`doc/failures/mux-cka-cold-budget.rst`). Image, SFDR and
 the model agreement wait for the real-number model.
 
 ## 4 Use
