@@ -89,6 +89,15 @@ at 11.2 to 11.4 minutes and, at 14 to 18 minutes each, ended the group at
 cores, so it cannot end much sooner without shorter runs. This is still
 over the 35 minutes aimed at.
 
+The clean-clone ``.ci/run`` of commit df375bd, which changed only these
+documents, the README and the pending list after 4fc9ccf, took 49.7
+minutes on the same machine, also alone on it: the spec group 36.9
+minutes, the fault 5.2 and the skew group 7.2. Its figures (both
+``values.csv`` files) were the same as those of 4fc9ccf, but every run took
+20 % to 35 % longer (the ramp at fast 23.4 minutes against 18.0, the step
+at typical 10.8 against 8.2). The cause was not found; the wall time of
+the same work on this machine spans at least 40 to 50 minutes.
+
 3. What was tried
 =================
 
