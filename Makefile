@@ -2,32 +2,44 @@
 # Makefile                     apasync build, benches and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/apasync.toml
 CORNER  ?= typ
 BENCH   ?= power
 
-.PHONY: all setup stimulus check-generated test main sim blocks crossings layout picture signoff check clean
+.PHONY: all setup tools stimulus check-generated test main sim blocks crossings layout picture signoff check clean
 
 all: check
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-setup:
+# A distribution's Python refuses pip, so the packages go into a virtual
+# environment. It is put first on PATH, so the benches' python3 is its own.
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/installed tools
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+tools:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Generated stimulus
 # ------------------------------------------------------------------------------
-stimulus:
+stimulus: setup
 	$(PYTHON) -m apasync_bench.stimulus benches/stimulus
 
 # The generated files must equal what their generators write now.
-check-generated:
+check-generated: setup
 	rm -rf build/generated
 	$(PYTHON) -m apasync_bench.stimulus build/generated/stimulus
 	diff -r build/generated/stimulus benches/stimulus

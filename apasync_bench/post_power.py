@@ -10,8 +10,11 @@ import numpy as np
 from apasync_bench.alignment import first_sample_window
 from apasync_bench.runlog import report, supply
 from apasync_bench.sequences import SETTLING_SAMPLES, SINE_LENGTH, sine_samples
+from apasync_meas.precision import period_spread
 from apasync_meas.ramp import line_errors
 from apasync_meas.wrdata import read_wrdata
+
+CK_PERIOD = 500e-12
 
 
 def figures(folder, dvdd):
@@ -27,10 +30,12 @@ def figures(folder, dvdd):
     played = samples[SETTLING_SAMPLES:SETTLING_SAMPLES + SINE_LENGTH]
     errors = line_errors(time, out, crossings, played, start)
     worst = int(np.argmax(np.abs(errors)))
+    spread = period_spread(time, record.column("v(ck)"), 0.5 * dvdd, CK_PERIOD, start)
     return {"sequence_error_lsb": float(np.abs(errors[worst])),
             "sequence_error_sample": float(SETTLING_SAMPLES + worst),
             "sequence_rms_lsb": float(np.sqrt(np.mean(errors ** 2))),
-            "launch_to_capture_ps": setup * 1e12}
+            "launch_to_capture_ps": setup * 1e12,
+            "record_spread_ps": spread * 1e12}
 
 
 if __name__ == "__main__":

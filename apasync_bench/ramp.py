@@ -13,8 +13,11 @@ from apasync_bench.runlog import report, supply
 from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
 from apasync_bench.sequences import ramp_samples
 from apasync_meas.linearity import full_scale
+from apasync_meas.precision import period_spread
 from apasync_meas.ramp import ramp_errors
 from apasync_meas.wrdata import read_wrdata
+
+CK_PERIOD = 500e-12
 
 
 def figures(folder, dvdd):
@@ -30,8 +33,9 @@ def figures(folder, dvdd):
     start = crossings.time[first] - 1e-12
     errors = ramp_errors(time, out, crossings, ramp_samples(), static_a, static_b, lsb, start)
     worst = int(np.argmax(np.abs(errors)))
+    spread = period_spread(time, record.column("v(ck)"), 0.5 * dvdd, CK_PERIOD, start)
     return {"error_lsb": float(np.abs(errors[worst])), "error_sample": float(worst),
-            "launch_to_capture_ps": setup * 1e12}
+            "launch_to_capture_ps": setup * 1e12, "record_spread_ps": spread * 1e12}
 
 
 def command(folder):

@@ -15,6 +15,7 @@ from apasync_bench.sequences import step_events, step_samples
 from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
 from apasync_meas.linearity import full_scale
+from apasync_meas.precision import period_spread
 from apasync_meas.settle import settle_time
 from apasync_meas.timing import highest_above, node_error_at_connect, stage_delays
 from apasync_meas.wrdata import read_wrdata
@@ -24,6 +25,7 @@ FULL_SCALE_CODE = 63
 NODES = {"a": ("nap", "nan"), "b": ("nbp", "nbn")}
 PROBE_A = 1e-3
 MARGIN_START = 3e-9
+CK_PERIOD = 500e-12
 
 
 def settled_centre(time, signal, crossings, window):
@@ -100,10 +102,14 @@ def figures(folder, dvdd):
     result["cascode_vds_min_v"] = float(min(cascode))
     result["node_min_v"] = float(min(np.min(node) for node in nodes))
 
-    # timing from CK
-    # from CK edges after the divider has started
-    ck_edges = level_crossings(time, record.column("v(ck)"), 0.5 * dvdd, "rising")
-    ck_edges = ck_edges[ck_edges > crossings.time[first - FIRST_SAMPLE_WINDOW]]
+    # record precision, from the bench's CK over the windows that are read
+    started = crossings.time[first - FIRST_SAMPLE_WINDOW]
+    ck = record.column("v(ck)")
+    result["record_spread_ps"] = 1e12 * period_spread(time, ck, 0.5 * dvdd, CK_PERIOD, started)
+
+    # timing from CK edges after the divider has started
+    ck_edges = level_crossings(time, ck, 0.5 * dvdd, "rising")
+    ck_edges = ck_edges[ck_edges > started]
     delays = []
     for edge in ck_edges:
         following = crossings.time[crossings.time > edge]

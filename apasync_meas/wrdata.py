@@ -115,13 +115,19 @@ def parse_wrdata(text, source="<text>", names=None):
         raise MeasError(f"{source}: line {number} holds a non-finite value")
 
     # scale order
+    # A fine step cap leaves several points at one time where a source has a
+    # corner. The last of them is kept, and a time that runs back fails.
     step = np.diff(data[:, 0])
-    if np.any(step <= 0):
-        index = int(np.flatnonzero(step <= 0)[0]) + 1
+    if np.any(step < 0):
+        index = int(np.flatnonzero(step < 0)[0]) + 1
         number = lines[index][0]
         raise MeasError(
-            f"{source}: {names[0]} is not increasing at line {number} "
+            f"{source}: {names[0]} runs backwards at line {number} "
             f"({data[index - 1, 0]:.6g} then {data[index, 0]:.6g})")
+    kept = np.append(step > 0, True)
+    if np.count_nonzero(kept) < 2 and len(data) > 1:
+        raise MeasError(f"{source}: every point sits at one {names[0]}")
+    data = data[kept]
 
     return Record(source, names, data)
 

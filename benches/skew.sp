@@ -251,6 +251,6 @@ echo "hold_ps = $&hold"
 
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(xdut.pha) v(xdut.phb) v(xdut.phad) v(xdut.phbd) v(cka)
+wrdata phases.txt v(xdut.pha) v(xdut.phb) v(xdut.phad) v(xdut.phbd) v(cka) v(ck)
 .endc
 .end

@@ -58,6 +58,12 @@ def test_headerless_table_takes_given_names(tmp_path):
     assert list(record["b"]) == [2.0, 2.5]
 
 
+def test_points_at_one_time_keep_the_last():
+    record = parse_wrdata(" time v(a)\n 0 1\n 1e-12 2\n 1e-12 3\n 1e-12 4\n 2e-12 5\n")
+    assert list(record.scale) == [0, 1e-12, 2e-12]
+    assert list(record["a"]) == [1, 4, 5]
+
+
 def test_single_row_is_a_record():
     record = parse_wrdata(" in v(out)\n 0 0.6\n")
     assert record["out"][0] == 0.6
@@ -73,8 +79,9 @@ def test_single_row_is_a_record():
     (" 0 1\n 1 2\n", "expected a header"),
     (" time v(a)\n 0 1\n 1e-12 x\n", "line 3 is not numeric"),
     (" time v(a)\n 0 1\n 1e-12\n", "line 3 has 1 fields"),
-    (" time v(a)\n 0 1\n 2e-12 1\n 1e-12 1\n", "not increasing at line 4"),
-    (" time v(a)\n 0 1\n 0 1\n", "not increasing at line 3"),
+    (" time v(a)\n 0 1\n 2e-12 1\n 1e-12 1\n", "runs backwards at line 4"),
+    (" time v(a)\n 0 1\n 2e-12 1\n 2e-12 1\n 1e-12 1\n", "runs backwards at line 5"),
+    (" time v(a)\n 0 1\n 0 1\n", "every point sits at one time"),
     (" time v(a)\n 0 nan\n", "non-finite"),
     (" time v(a) V(A)\n 0 1 1\n", "appears twice"),
 ])
