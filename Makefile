@@ -50,10 +50,10 @@ check-generated: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-main: setup
+main: setup layout
 	$(SIGNOFF) sim $(CONFIG) power --corner typ
 
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block benches of the sub-DAC at every corner, outside sign-off

@@ -7,6 +7,7 @@ apasync sub-DAC node recovery
 .include ../spice/apasync_bias.sp
 .include ../spice/apasync_cell.sp
 .include ../spice/apasync_switch.sp
+.include ../spice/apasync_register.sp
 .include ../spice/apasync_array.sp
 .include ../spice/apasync_keepalive.sp
 .include ../spice/apasync_commutator.sp
@@ -34,33 +35,60 @@ xdecapd  decapd    0      cap_cmim w=316u l=316u             ; 150 pF
 * ------------------------------------------------------------------------------
 * Code
 * ------------------------------------------------------------------------------
-* Code 0 until 1 ns, 63 until 4 ns, then 0 again. Every switch input has its
-* own pin driver, as from the retiming register.
+* Code 0 until 1 ns, 63 until 4 ns, then 0 again, each taken by the word
+* clock edge at that time.
+*
+* The switch inputs come from retiming registers, because the switch driver
+* relies on the register's falling output leading its rising one, by 53 ps
+* at slow. Pin drivers that switched both inputs together crossed the gates
+* near 0.4 V at slow instead of 0.92 V, pulled the segment's common source
+* down by 0.09 V and slowed the node by the recovery of the unit source
+* drains.
+*
+* The registers and their word clock run from the source side of the DVDD
+* feed, and the code drives the register inputs directly. On DVDD the
+* masters' edges and the code's pin drivers moved the node current by up to
+* 0.4 LSB at fast between the steps.
+*
+* The edges between the steps sit half a picosecond off the 1 ps output
+* grid. On the grid the transient stopped on a timestep failure at the
+* first of them at cold.
 .param tup=1n tdown=4n tstop=7n
 .csparam tup={tup} tdown={tdown} tstop={tstop}
-von      on_src    0      pwl(0 0 {tup} 0 {tup+30p} {dvdd} {tdown} {dvdd} {tdown+30p} 0)
-voff     off_src   0      pwl(0 {dvdd} {tup} {dvdd} {tup+30p} 0 {tdown} 0 {tdown+30p} {dvdd})
+vcode    code      0      pwl(0 0 {tup-950.5p} 0 {tup-920.5p} {dvdd} {tdown-950.5p} {dvdd} {tdown-920.5p} 0)
 
-xon_therm1   on_src  on_therm1   dvdd 0 bench_driver
-xoff_therm1  off_src off_therm1  dvdd 0 bench_driver
-xon_therm2   on_src  on_therm2   dvdd 0 bench_driver
-xoff_therm2  off_src off_therm2  dvdd 0 bench_driver
-xon_therm3   on_src  on_therm3   dvdd 0 bench_driver
-xoff_therm3  off_src off_therm3  dvdd 0 bench_driver
-xon_therm4   on_src  on_therm4   dvdd 0 bench_driver
-xoff_therm4  off_src off_therm4  dvdd 0 bench_driver
-xon_therm5   on_src  on_therm5   dvdd 0 bench_driver
-xoff_therm5  off_src off_therm5  dvdd 0 bench_driver
-xon_therm6   on_src  on_therm6   dvdd 0 bench_driver
-xoff_therm6  off_src off_therm6  dvdd 0 bench_driver
-xon_therm7   on_src  on_therm7   dvdd 0 bench_driver
-xoff_therm7  off_src off_therm7  dvdd 0 bench_driver
-xon_lsb2     on_src  on_lsb2     dvdd 0 bench_driver
-xoff_lsb2    off_src off_lsb2    dvdd 0 bench_driver
-xon_lsb1     on_src  on_lsb1     dvdd 0 bench_driver
-xoff_lsb1    off_src off_lsb1    dvdd 0 bench_driver
-xon_lsb0     on_src  on_lsb0     dvdd 0 bench_driver
-xoff_lsb0    off_src off_lsb0    dvdd 0 bench_driver
+* word clock, low for 850 ps before each edge
+vck      ck_src    0      pwl(0 0 {tup-880.5p} 0 {tup-850.5p} {dvdd} {tup} {dvdd} {tup+30p} 0
++                             {tdown-880.5p} 0 {tdown-850.5p} {dvdd} {tdown} {dvdd} {tdown+30p} 0)
+xckdrv   ck_src    ck_in  dvdd_src 0        bench_driver
+xckp     ck        ck_in  dvdd_src dvdd_src sg13_lv_pmos w=48u l=0.13u ng=8  ; as the retiming clock of the sub-DAC testbench
+xckn     ck        ck_in  0        0        sg13_lv_nmos w=24u l=0.13u ng=4  ; as the PMOS
+xckload  ck        0      cap_cmim w=6.27u l=6.27u                          ; 60 fF of wire
+
+* retiming registers
+xreg_therm1  code      ck  on_therm1  off_therm1  dvdd_src 0 apasync_register
+xreg_therm2  code      ck  on_therm2  off_therm2  dvdd_src 0 apasync_register
+xreg_therm3  code      ck  on_therm3  off_therm3  dvdd_src 0 apasync_register
+xreg_therm4  code      ck  on_therm4  off_therm4  dvdd_src 0 apasync_register
+xreg_therm5  code      ck  on_therm5  off_therm5  dvdd_src 0 apasync_register
+xreg_therm6  code      ck  on_therm6  off_therm6  dvdd_src 0 apasync_register
+xreg_therm7  code      ck  on_therm7  off_therm7  dvdd_src 0 apasync_register
+xreg_lsb2    code      ck  on_lsb2    off_lsb2    dvdd_src 0 apasync_register
+xreg_lsb1    code      ck  on_lsb1    off_lsb1    dvdd_src 0 apasync_register
+xreg_lsb0    code      ck  on_lsb0    off_lsb0    dvdd_src 0 apasync_register
+
+* The registers hold code 0 at DC, where the admittance and the static
+* levels are taken. Their latches have no state of their own there.
+.nodeset v(xreg_therm1.mx)=0 v(on_therm1)=0 v(off_therm1)={dvdd}
+.nodeset v(xreg_therm2.mx)=0 v(on_therm2)=0 v(off_therm2)={dvdd}
+.nodeset v(xreg_therm3.mx)=0 v(on_therm3)=0 v(off_therm3)={dvdd}
+.nodeset v(xreg_therm4.mx)=0 v(on_therm4)=0 v(off_therm4)={dvdd}
+.nodeset v(xreg_therm5.mx)=0 v(on_therm5)=0 v(off_therm5)={dvdd}
+.nodeset v(xreg_therm6.mx)=0 v(on_therm6)=0 v(off_therm6)={dvdd}
+.nodeset v(xreg_therm7.mx)=0 v(on_therm7)=0 v(off_therm7)={dvdd}
+.nodeset v(xreg_lsb2.mx)=0   v(on_lsb2)=0   v(off_lsb2)={dvdd}
+.nodeset v(xreg_lsb1.mx)=0   v(on_lsb1)=0   v(off_lsb1)={dvdd}
+.nodeset v(xreg_lsb0.mx)=0   v(on_lsb0)=0   v(off_lsb0)={dvdd}
 
 * ------------------------------------------------------------------------------
 * Phases
@@ -208,6 +236,24 @@ echo "ka_ma = $&ka_ma"
 echo "node_zero_v = $&node_zero_v"
 echo "node_full_v = $&node_full_v"
 
+* full-scale stack of node N against the model's saturation voltage
+let unit_vds_v = @n.xarray.xcell_therm1_1.xsource.nsg13_lv_nmos[vds]
+let unit_vdsat_v = @n.xarray.xcell_therm1_1.xsource.nsg13_lv_nmos[vdss]
+let unit_vgt_v = @n.xarray.xcell_therm1_1.xsource.nsg13_lv_nmos[vgt]
+let cascode_vds_v = @n.xarray.xcell_therm1_1.xcascode.nsg13_lv_nmos[vds]
+let cascode_vdsat_v = @n.xarray.xcell_therm1_1.xcascode.nsg13_lv_nmos[vdss]
+let cascode_vgt_v = @n.xarray.xcell_therm1_1.xcascode.nsg13_lv_nmos[vgt]
+let unit_sat_v = unit_vds_v - unit_vdsat_v
+let cascode_sat_v = cascode_vds_v - cascode_vdsat_v
+echo "unit_vds_v = $&unit_vds_v"
+echo "unit_vdsat_v = $&unit_vdsat_v"
+echo "unit_vgt_v = $&unit_vgt_v"
+echo "unit_sat_v = $&unit_sat_v"
+echo "cascode_vds_v = $&cascode_vds_v"
+echo "cascode_vdsat_v = $&cascode_vdsat_v"
+echo "cascode_vgt_v = $&cascode_vgt_v"
+echo "cascode_sat_v = $&cascode_sat_v"
+
 * ------------------------------------------------------------------------------
 * Steps
 * ------------------------------------------------------------------------------
@@ -216,6 +262,11 @@ save i(vcomp) i(vcomn) i(vkap) i(vkan) v(nodep) v(noden) v(outp) v(outn) v(on_th
 + v(xarray.tail_therm1) v(xarray.xcell_therm1_1.tail)
 + v(xarray.tail_lsb0) v(xarray.xcell_lsb0_1.tail)
 + v(xkap.tail) v(xkan.tail) v(vbn) v(vbc) v(pha) v(phb) v(cvdd)
++ v(on_therm1) v(off_therm1) v(xarray.xswitch_therm1.gatep) v(xarray.xswitch_therm1.gaten)
++ @n.xarray.xcell_therm1_1.xsource.nsg13_lv_nmos[vsat]
++ @n.xarray.xcell_therm1_1.xcascode.nsg13_lv_nmos[vsat]
++ @n.xarray.xcell_lsb0_1.xsource.nsg13_lv_nmos[vsat]
++ @n.xarray.xcell_lsb0_1.xcascode.nsg13_lv_nmos[vsat]
 tran 1p $&tstop
 let t_up_from = tup - 10e-12
 let t_down_from = tdown - 10e-12
@@ -313,9 +364,25 @@ echo "ka_source_min_v = $&m_ka_src"
 echo "ka_cascode_min_v = $&m_ka_cas"
 echo "node_min_v = $&m_node"
 
+* PSP's vsat is VDS less its own VDSAT
+let sat_source = @n.xarray.xcell_therm1_1.xsource.nsg13_lv_nmos[vsat]
+let sat_cascode = @n.xarray.xcell_therm1_1.xcascode.nsg13_lv_nmos[vsat]
+let sat_source_lsb = @n.xarray.xcell_lsb0_1.xsource.nsg13_lv_nmos[vsat]
+let sat_cascode_lsb = @n.xarray.xcell_lsb0_1.xcascode.nsg13_lv_nmos[vsat]
+meas tran s_src min sat_source from=0.1n to=$&tstop > /dev/null
+meas tran s_cas min sat_cascode from=0.1n to=$&tstop > /dev/null
+meas tran s_src_lsb min sat_source_lsb from=0.1n to=$&tstop > /dev/null
+meas tran s_cas_lsb min sat_cascode_lsb from=0.1n to=$&tstop > /dev/null
+let unit_sat_min_v = min(s_src, s_src_lsb)
+let cascode_sat_min_v = min(s_cas, s_cas_lsb)
+echo "unit_sat_min_v = $&unit_sat_min_v"
+echo "cascode_sat_min_v = $&cascode_sat_min_v"
+
 set wr_singlescale
 set wr_vecnames
 wrdata node.txt comm_p comm_n i(vkap) v(nodep) v(noden) v(outp) v(outn) gate_diff
 + v(xarray.xcell_therm1_1.tail) v(xarray.tail_therm1) v(xkap.tail) v(vbn) v(vbc) v(pha) v(phb) v(cvdd)
++ v(on_therm1) v(off_therm1) v(xarray.xswitch_therm1.gatep) v(xarray.xswitch_therm1.gaten)
++ sat_source sat_cascode
 .endc
 .end

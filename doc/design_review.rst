@@ -10,7 +10,10 @@ it, and again later by reading the plan and the specification (findings 1
 to 19). The first circuit was then simulated at typical and its waveforms
 read (20 to 27). Moving the decoder of each sub-DAC was reviewed on its own
 by hand calculation and small ngspice checks on the kit, and the move was
-changed by its finding (28). The table below lists each finding that held,
+changed by its finding (28). After the core was drawn, the extracted
+circuit was run at every corner and read window by window against its
+settled windows, and the whole circuit, the benches and the run logs were
+read again (29 to 34). The table below lists each finding that held,
 its fix in this design and the test or run that covers it. The status column says whether that test exists now or
 comes with a part that is not built yet (those parts stand in
 ``signoff/pending``).
@@ -285,4 +288,61 @@ comes with a part that is not built yet (those parts stand in
      - ``step`` on the extracted block at every corner; ``skew`` of
        ``signoff/apasync_mux.toml`` and ``interleave`` measure each node
        against its own pair of lines.
+     - partly
+   * - 30
+     - The whole-circuit records kept up to 20 ps between points, so the
+       bench's 500 ps CK read 497.5 ps to 502.1 ps a period at cold and
+       fast. Settling aligns its reference on crossings from the same
+       record, and a glitch misplaced by 2 ps read as about 1 LSB: 471.5 ps
+       at cold against 160.5 ps with a 2 ps cap.
+     - judges the settling row falsely
+     - Every whole-circuit bench prints ``record_spread_ps``, the spread of
+       its own CK period (``top-record-precision.rst``). The step deck is
+       capped at 2.5 ps. The wrdata reader keeps the last of several points
+       at one time and still refuses a time that runs back.
+     - ``tests/test_meas_precision.py``; rows ``step_record``,
+       ``interleave_record`` and ``skew_record`` hold the spread to 0.2 ps
+       at every corner; ``settling`` at every corner.
+     - exists
+   * - 31
+     - The dumped sub-DAC's kick reached the connected output near the
+       sample centre, 0.72 LSB at typical, and the ramp read 0.68 LSB next
+       to its wraps.
+     - blocks ramp at typical and slow
+     - Traced path by path (``top-ramp-kick-trace.rst``). The largest path
+       was the dump lines reaching the connected nodes through the finger
+       metal of the off dump switches. A MIM from each node to the other
+       dump line gives back 0.6 of the difference.
+     - ``ramp`` and ``step`` at every corner on the extracted block.
+     - exists
+   * - 32
+     - The node testbench read the unit cascode at 0.049 V at slow and
+       0.034 V at cold, against 0.130 V and 0.111 V in the step bench,
+       because it drove both inputs of every switch driver together and the
+       gates crossed near 0.4 V.
+     - misjudges the stack
+     - The node testbench takes its switch inputs from retiming registers
+       (``analog-stack-benches.rst``) and prints each device's VDS less the
+       model's VDSAT.
+     - ``node`` of ``benches/blocks.toml`` at every corner. It shows the
+       cascode 15 mV to 50 mV under its VDSAT at slow and cold, listed in
+       ``signoff/pending``.
+     - partly
+   * - 33
+     - ``make check`` and ``make main`` started with ``pip install`` into
+       the interpreter, which a distribution's Python refuses.
+     - blocks set-up on a fresh machine
+     - The Makefile installs into a virtual environment in ``build/venv``
+       and puts it first on PATH; ``.ci/run`` installs ``python3-venv``
+       where it is missing.
+     - ``make test`` and ``make main`` in a clean clone with Debian's
+       Python 3.13 and an empty HOME.
+     - exists
+   * - 34
+     - CI took 40 to 53 minutes against the 35 aimed at, with each ramp at
+       14 to 18 minutes and every whole-circuit run carrying the 1,624
+       extracted devices of ``apasync_mux``.
+     - costs CI time
+     - Core-minutes of every bench recorded in ``cpu_time.rst``.
+     - The clean-clone ``.ci/run`` named there.
      - partly

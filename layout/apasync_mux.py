@@ -344,24 +344,25 @@ def commutator(f, n):
 
 
 # Neutralizing capacitors under the switches, one from each node to the other
-# output (see apasync_commutator.sp). The bottom plate on Metal5 takes its node
-# track by a Via4 under it, and the top plate is brought out on TopMetal1 to a
-# TopVia1 over the output track.
+# output and one to the other dump line (see apasync_commutator.sp). The
+# bottom plate on Metal5 takes its node track by a Via4 under it, and the top
+# plate is brought out on TopMetal1 to a TopVia1 over the output or dump
+# track. The dump line capacitors sit lower, clear of the DUMPN track.
 
-NEUTRAL = (("np", "OUTN", 20.0, 5.36), ("nn", "OUTP", 34.0, 5.68))
-Y_MIM = 44.9
+NEUTRAL = (("np", "OUTN", 20.0, 5.36, 44.9), ("nn", "OUTP", 34.0, 5.68, 44.9),
+           ("np", "DUMPN", 44.0, 4.28, 44.6), ("nn", "DUMPP", 68.0, 4.89, 42.0))
 
 
 def neutralizer(f, n):
     mirror = pya.DTrans.M90 if f.sign < 0 else pya.DTrans.R0
-    for node, out, u0, side in NEUTRAL:
+    for node, out, u0, side, y0 in NEUTRAL:
         mim = ly.create_cell("cmim", "SG13_dev", {"w": f"{side:.4g}u", "l": f"{side:.4g}u"})
-        top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(mirror, pya.DVector(f.x(u0), Y_MIM))))
-        claim("m5", n[node], f.x(u0 - 0.6), Y_MIM - 0.6, f.x(u0 + side + 0.6), Y_MIM + side + 0.6)
+        top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(mirror, pya.DVector(f.x(u0), y0))))
+        claim("m5", n[node], f.x(u0 - 0.6), y0 - 0.6, f.x(u0 + side + 0.6), y0 + side + 0.6)
         u = u0 + side / 2
         via(f, "v4", u, Y_COMM + TRACKS[node], pads=False)
         y_out = Y_COMM + TRACKS[out]
-        box(f, "tm1", u - 0.82, Y_MIM + side - 1.0, u + 0.82, y_out + 0.8)
+        box(f, "tm1", u - 0.82, y0 + side - 1.0, u + 0.82, y_out + 0.8)
         box(f, "m5", u - 0.6, y_out - 0.6, u + 0.6, y_out + 0.6)
         claim("m5", out, f.x(u - 0.6), y_out - 0.6, f.x(u + 0.6), y_out + 0.6)
         box(f, "tv1", u - 0.21, y_out - 0.21, u + 0.21, y_out + 0.21)
@@ -456,9 +457,9 @@ def word_tap(f, n):
 
     # pin drivers by pin load, with the dummy on the CKB side
     if n["side"] == "A":
-        drivers = ((4.0, 8, 12, "CKB"), (4.0, 9, 16, "wdum"))
+        drivers = ((4.0, 8, 12, "CKB"), (4.0, 9, 18, "wdum"))
     else:
-        drivers = ((4.0, 16, 24, "CKA"), (1.0, 4, 4, "CKD"))
+        drivers = ((4.0, 16, 26, "CKA"), (1.0, 4, 4, "CKD"))
     outputs, gates, x0p, x0n = [], [], U_WORD + 4 * STRIPES, n1.right + 0.8
     for wn, nn, np_, out in drivers:
         x0n = x0p + STRIPES * math.ceil(max(0.0, x0n - x0p) / STRIPES - 1e-6)

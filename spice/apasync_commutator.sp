@@ -28,4 +28,18 @@ xcap   OUTN   NAP    cap_cmim w=5.36u l=5.36u    $ 43.9 fF, as NAP to OUTP
 xcan   OUTP   NAN    cap_cmim w=5.68u l=5.68u    $ 49.3 fF, as NAN to OUTN
 xcbp   OUTN   NBP    cap_cmim w=5.36u l=5.36u    $ as xcap
 xcbn   OUTP   NBN    cap_cmim w=5.68u l=5.68u    $ as xcan
+
+* The off dump switches of the connected sub-DAC couple its nodes to the dump
+* lines in the same way, 57.4 fF from a P node to DUMPP and 63.6 fF from an N
+* node to DUMPN against 10.5 fF and 2.6 fF across. The dump lines swing by
+* about 200 mV when the dumped sub-DAC changes code, DUMPN more slowly than
+* DUMPP, and kicked the connected output by 0.72 LSB at the sample centre at
+* typical. These capacitors give back 0.6 of the difference from each node to
+* the other dump line. The full difference cut that kick to 0.13 LSB but
+* overshot the steps of the connected sub-DAC and slowed one to 217 ps.
+* Top plate on the dump line, bottom plate on the node.
+xdap   DUMPN  NAP    cap_cmim w=4.28u l=4.28u    $ 28.2 fF, 0.6 of 46.9 fF
+xdan   DUMPP  NAN    cap_cmim w=4.89u l=4.89u    $ 36.6 fF, 0.6 of 61.0 fF
+xdbp   DUMPN  NBP    cap_cmim w=4.28u l=4.28u    $ as xdap
+xdbn   DUMPP  NBN    cap_cmim w=4.89u l=4.89u    $ as xdan
 .ends apasync_commutator

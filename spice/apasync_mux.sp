@@ -198,8 +198,8 @@ xlbd   xb     phbd   cvdd_int VSS  apasync_mux_last
 xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ 90 fF on the phase, CKA low 310 ps at slow
 xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa
 xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=32u ngp=12 ngn=8   $ 210 fF on CKB
-xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=36u ngp=16 ngn=9   $ CKA and CKD drivers less xwcb
-xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=96u  wn=64u ngp=24 ngn=16  $ 540 fF on CKA, 32 registers
+xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=72u  wn=36u ngp=18 ngn=9   $ CKA and CKD drivers less xwcb
+xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=104u wn=64u ngp=26 ngn=16  $ 540 fF on CKA, 32 registers
 xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
 xwad   phad   wad    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output

@@ -65,3 +65,27 @@ that one window, the same node recovery that sets the settling at cold
 and fast (``top-settling-attempts.rst``). Both changes were taken back:
 the settling row binds, the 250 ps is the plan's split, and the path
 stays 1 ps over at cold until the node recovery is mended.
+
+5. Record
+---------
+
+The figures above were read from step records capped at 20 ps, whose CK
+read up to 2.5 ps off its period (``top-record-precision.rst``). The
+typical settling of 499 ps to 501 ps with the wider drivers was judged on
+such records, whose glitch misalignment reads as about 1 LSB at a window's
+end. With the 96 um driver the 3 ps and 2.5 ps records gave A 251.6 ps at
+cold.
+
+6. Fourth attempt
+-----------------
+
+The 104 um driver of the second attempt was run again on step records
+capped at 2.5 ps, first alone and then with the dump line capacitors of
+``top-ramp-kick-trace.rst``. With both, A's switch gates moved 242.8 ps
+after the crossing at slow and 247.7 ps at cold, within 250 ps, and the
+steps settled in 121.2 ps, 161.5 ps, 151.4 ps and 100.8 ps at typical,
+slow, cold and fast. The typical settling that the second attempt seemed
+to break was the coarse record's misaligned glitch. The ordering margin at
+fast is 103.1 ps. The 104 um driver is kept. The register stage still
+takes 97.0 ps at slow and cold against its 90 ps share.
+

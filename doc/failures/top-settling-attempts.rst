@@ -76,3 +76,15 @@ windows the sub-DAC connected next has just changed code, and its node is
 in the clean-clone run of b2fea6a);
 the settled windows hold no such change. Faster node recovery has not
 been tried against it.
+
+
+4. Record
+---------
+
+Every figure above was read from whole-circuit records capped at 20 ps
+(reltol 1e-3, trtol 40), whose 500 ps CK read 497.5 ps to 502.1 ps a period
+at cold and fast (``top-record-precision.rst``). With the step deck capped
+at 2.5 ps, the circuit of attempt 6 settled in 169.9 ps at slow and
+160.5 ps at cold, and with a 3 ps cap in 130.9 ps at typical and 114.8 ps
+at fast. The late error at cold and fast described in section 3 was the
+coarse record's misaligned glitch, not the node recovery.

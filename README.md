@@ -112,6 +112,13 @@ The tests, with the whole sign-off:
 
     make check
 
+Both install the Python packages of `requirements.txt` into a virtual
+environment in `build/venv`, because a distribution's Python refuses pip,
+and put it first on PATH, so the benches' `python3` is that environment's.
+They need `python3` with its `venv` module (Debian's `python3-venv`),
+`make`, `ngspice`, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`;
+`.ci/run` installs the first three by apt where they are missing.
+
 `make check` runs the measurement tests with pytest and then
 `signoff run` on every configuration in `signoff/`. `signoff` is a tool
 this project needs and does not contain. Its last line gives the verdict,
