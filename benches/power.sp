@@ -19,6 +19,11 @@ apasync power at 2 GS/s
 
 .param tck0=200p trst=1.45n
 
+* Sparse in place of KLU. With the dump line capacitors and the 104 um CKA
+* driver the cold operating point failed again under KLU (gmin and source
+* stepping both), and Sparse found it at once.
+.option sparse
+
 xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
 +      offer={offer}
 

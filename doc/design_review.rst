@@ -313,8 +313,9 @@ comes with a part that is not built yet (those parts stand in
        was the dump lines reaching the connected nodes through the finger
        metal of the off dump switches. A MIM from each node to the other
        dump line gives back 0.6 of the difference.
-     - ``ramp`` and ``step`` at every corner on the extracted block.
-     - exists
+     - ``ramp`` and ``step`` at every corner on the extracted block. The
+       ramp is still missed at slow and listed in ``signoff/pending``.
+     - partly
    * - 32
      - The node testbench read the unit cascode at 0.049 V at slow and
        0.034 V at cold, against 0.130 V and 0.111 V in the step bench,

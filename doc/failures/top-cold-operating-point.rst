@@ -27,3 +27,16 @@ register, the same failure was cured by 4 um passes.
 The whole-circuit configuration sets rshunt to 1e8 ohm instead of 1e10.
 The same deck then converged directly. The shunt draws 12 nA from a node at
 1.2 V, under 0.0001 LSB.
+
+4. Second occurrence
+--------------------
+
+With the dump line capacitors of ``top-ramp-kick-trace.rst`` and the
+104 um CKA driver, the power bench at cold again found no operating point
+in the clean-clone run of commit fd7d04f, while the step and ramp benches
+at cold found theirs. The failing deck was run again outside sign-off
+three ways. Sparse in place of KLU and a shunt of 1e7 ohm each converged at
+the first dynamic gmin stepping, and 500 Newton iterations with 50 gmin
+steps under KLU did not. The power deck now selects Sparse for itself
+(``.option sparse``), which leaves the shunt and every other bench as they
+were.
