@@ -6,7 +6,7 @@ apasync CPU time
 ==================
 
 The figures below come from the clean-clone ``.ci/run`` of commit
-4fc9ccf on 2026-12-24, on the 8-core development machine with nothing
+83ff20e on 2026-12-24, on the 8-core development machine with nothing
 else running. Each is the wall time of one ngspice run with one thread,
 from the first file of its run folder to the last. Up to eight runs of CI
 shared the machine, so a figure is an upper bound on the run's
@@ -21,87 +21,102 @@ core-minutes. The table below lists them in minutes.
      - cold
      - fast
      - Runs in ``signoff run``
-     - Minutes in ``signoff run``
+     - Core-minutes
    * - static (analog path at DC, 30 samples)
-     - 1.0 to 1.3
+     - 1.2 to 1.6
      -
      -
      -
      - 30
-     - 34
-   * - step (static transfer and 24.5 ns after the launch)
-     - 8.2
-     - 7.4
-     - 8.3
-     - 8.5
+     - 41
+   * - step (static transfer and 24.5 ns after the launch, 2.5 ps cap)
+     - 18.3
+     - 18.7
+     - 19.4
+     - 20.7
      - 4
-     - 32
+     - 77
    * - ramp (static transfer and 70.5 ns after the launch)
-     - 17.0
-     - 14.3
-     - 15.3
-     - 18.0
+     - 21.1
+     - 16.9
+     - 18.7
+     - 22.0
      - 4
-     - 65
-   * - power (17.5 ns after the launch)
-     - 6.1
-     - 5.9
-     - 6.1
-     - 6.5
+     - 79
+   * - power (17.5 ns after the launch, Sparse)
+     - 7.7
+     - 6.7
+     - 7.3
+     - 8.1
      - 4
-     - 25
+     - 30
    * - interleave (extracted ``apasync_mux`` alone, 10 ns)
-     - 1.2 to 1.5
-     - 1.1 to 1.2
-     - 1.2 to 1.5
-     - 1.6 to 1.7
+     - 1.7 to 1.9
+     - 1.5 to 1.7
+     - 1.6 to 1.9
+     - 1.9 to 2.2
      - 40
-     - 54
+     - 73
    * - skew of ``signoff/apasync_mux.toml`` (the same deck, KLU)
-     - 1.2 to 1.3
-     - 1.0 to 1.1
-     - 1.0 to 1.1
+     - 1.6 to 1.8
      - 1.3 to 1.4
+     - 1.4 to 1.7
+     - 1.6 to 1.9
      - 40
-     - 47
+     - 63
    * - planted circuit fault (static bench on the patched copy)
-     - 0.9 to 1.1
+     - 1.2 to 1.7
      -
      -
      -
      - 30
-     - 30
+     - 44
 
 2. Whole run
 ============
 
-The whole ``.ci/run`` took 40 minutes (46 minutes for commit b2fea6a):
-29.4 minutes for the spec group of ``signoff/apasync.toml``, 4.0 for its
-planted fault, 6.3 for the skew group of ``signoff/apasync_mux.toml``, and
-under a minute for the tests, the stimulus check, the layout, DRC, LVS and
-extraction.
-
-signoff starts the runs of the spec group in the order of the rows of the
-locked limits, eight at a time. The 40 interleave runs ended 7.1 minutes
-in and the 30 static runs 11.4 minutes in, so the four ramp runs started
-at 11.2 to 11.4 minutes and, at 14 to 18 minutes each, ended the group at
-29.3 minutes. The group holds about 210 core-minutes, 26 minutes on eight
-cores, so it cannot end much sooner without shorter runs. This is still
+The whole ``.ci/run`` took 56.4 minutes: 41.4 minutes for the spec group
+of ``signoff/apasync.toml``, 6.1 for its planted fault, 8.3 for
+the skew group of ``signoff/apasync_mux.toml``, and under a minute for the
+tests, the stimulus check, the layout, DRC, LVS and extraction. This is
 over the 35 minutes aimed at.
 
-The clean-clone ``.ci/run`` of commit df375bd, which changed only these
-documents, the README and the pending list after 4fc9ccf, took 49.7
-minutes on the same machine, also alone on it: the spec group 36.9
-minutes, the fault 5.2 and the skew group 7.2. Its figures (both
-``values.csv`` files) were the same as those of 4fc9ccf, but every run took
-20 % to 35 % longer (the ramp at fast 23.4 minutes against 18.0, the step
-at typical 10.8 against 8.2). The cause was not found; the wall time of
-the same work on this machine spans at least 40 to 50 minutes.
+signoff starts the runs of the spec group in the order of the rows of the
+locked limits, eight at a time. The 40 interleave runs and the 30 static
+runs ended about 13 minutes in, so the four step and four ramp runs
+started then and held all eight cores for 17 to 22 minutes, and the four
+power runs started only when the first of them ended, 31 minutes in. The
+group holds about 300 core-minutes, 37 minutes on eight cores, so it cannot
+end much sooner without shorter runs.
+
+The step deck's 2.5 ps cap, which the record precision needs
+(``failures/top-record-precision.rst``), costs about 11 core-minutes a
+corner over the 20 ps cap it replaced (7.4 to 8.5 minutes in the
+clean-clone run of commit 4fc9ccf), 44 in all. Every whole-circuit run
+and every skew run also carries the extracted ``apasync_mux``, which holds
+1,624 devices, one for each drawn finger, against 95 instances in its
+schematic, 160 of them fingers of the 10 um MOS decoupling of CVDD. One
+skew run took 0.4 minutes on the schematic and 1.6 minutes extracted.
+Fewer, wider fingers and MIM decoupling in the block's next drawing are
+what would shorten every run; they change the drawn commutator, its
+neutralizing capacitors and the CVDD decoupling, and are not done.
+
+The clean-clone run of commit fd7d04f, one change before, stopped after
+its spec group of 39.0 minutes, because the power bench at cold found no
+operating point (``failures/top-cold-operating-point.rst``).
 
 3. What was tried
 =================
 
-The runs were shortened on the benches, with the circuit unchanged:
+The step deck was run outside sign-off at caps of 3 ps, 2.5 ps and 2 ps
+(``failures/top-record-precision.rst``). Its transient took about 15 CPU
+minutes at 3 ps, 18 at 2.5 ps and 21 at 2 ps at slow, and at fast the 2 ps
+run was stopped after 25 minutes. Only 2.5 ps or finer held the CK within
+0.2 ps at slow. Reading the crossings through a cubic on four points in
+place of a straight line moved the spread of the 3 ps records by less than
+0.02 ps, so the spread is in the solution, not in the interpolation.
+
+Earlier, the runs were shortened on the benches, with the circuit unchanged:
 
 - RSTN is released at 1.45 ns instead of 2.45 ns in every bench, and the
   first run of the whole-circuit benches that finds a CKA edge ends at

@@ -344,6 +344,9 @@ comes with a part that is not built yet (those parts stand in
        14 to 18 minutes and every whole-circuit run carrying the 1,624
        extracted devices of ``apasync_mux``.
      - costs CI time
-     - Core-minutes of every bench recorded in ``cpu_time.rst``.
-     - The clean-clone ``.ci/run`` named there.
+     - Core-minutes of every bench recorded in ``cpu_time.rst``. The
+       step deck's 2.5 ps cap added about 44 core-minutes, and the
+       extracted block's device count is left to its next drawing.
+     - The clean-clone ``.ci/run`` of commit 83ff20e took 56.4 minutes,
+       still over the aim.
      - partly

@@ -62,7 +62,7 @@ so its decoder has a whole word period at every corner.
 
 ## 3 Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 4fc9ccf
+Every figure below comes from the clean-clone `.ci/run` of commit 83ff20e
 on 2026-12-24. Every whole-circuit bench simulates `apasync_mux` extracted
 from its layout and the other blocks as schematics. The static figures come
 from the analog path at DC, which holds no part of `apasync_mux` but its
@@ -72,33 +72,38 @@ corner.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
-| Settling to 0.5 LSB (400 ps)         | 126 ps     | 167 ps     | 472 ps     | 502 ps     | extracted mux |
-| Full scale (7.84 mA to 8.16 mA)      | 8.049 mA   | 7.884 mA   | 7.997 mA   | 8.092 mA   | extracted mux |
+| Settling to 0.5 LSB (400 ps)         | 121 ps     | 161 ps     | 151 ps     | 101 ps     | extracted mux |
+| Full scale (7.84 mA to 8.16 mA)      | 8.046 mA   | 7.882 mA   | 7.992 mA   | 8.079 mA   | extracted mux |
 | Swing (0.36 V to 0.44 V)             | 0.404 V    | 0.416 V    | 0.419 V    | 0.385 V    | extracted mux |
-| Ramp error (0.5 LSB)                 | 0.68 LSB   | 0.57 LSB   | 0.24 LSB   | 0.28 LSB   | extracted mux |
-| 0.9 GHz sequence error (0.5 LSB)     | 0.19 LSB   | 0.15 LSB   | 0.11 LSB   | 0.08 LSB   | extracted mux |
-| Power at 2 GS/s (60 mW)              | 43.5 mW    | 35.8 mW    | 35.6 mW    | 52.2 mW    | extracted mux |
-| Phase skew (2 ps), worst of 10       | 0.34 ps    | 0.70 ps    | 0.78 ps    | 0.19 ps    | extracted mux |
+| Ramp error (0.5 LSB)                 | 0.33 LSB   | 0.63 LSB   | 0.29 LSB   | 0.20 LSB   | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.07 LSB   | 0.14 LSB   | 0.11 LSB   | 0.04 LSB   | extracted mux |
+| Power at 2 GS/s (60 mW)              | 43.6 mW    | 35.9 mW    | 35.7 mW    | 52.3 mW    | extracted mux |
+| Phase skew (2 ps), worst of 10       | 0.40 ps    | 0.78 ps    | 0.63 ps    | 0.35 ps    | extracted mux |
+| CK spread of the step record (0.2 ps) | 0.034 ps  | 0.113 ps   | 0.128 ps   | 0.168 ps   | extracted mux |
+| CK spread of the skew record (0.2 ps), worst of 10 | 0.065 ps | 0.040 ps | 0.027 ps | 0.040 ps | extracted mux |
 
 The full scale is judged at typical and the power at typical; the other
 corners are printed by the same benches. Over 30 mismatch samples at
 typical the analog path at DC (schematic) gave at worst 0.033 LSB INL and
 0.039 LSB DNL for sub-DAC A, 0.034 LSB and 0.028 LSB for sub-DAC B, and a
-full-scale mismatch of 0.11 %, all met. The skew of the interleave bench
-ranged from 0.001 ps to 0.78 ps over 40 runs, the worst at cold, and
-`signoff/apasync_mux.toml` gave 0.002 ps to 0.78 ps for the block alone;
-the stretch goal of 0.5 ps is missed at slow and cold. Settling is met at
-typical and slow and missed at cold and fast, where the error leaves the
-band in the last 40 ps of the window
-(`doc/failures/top-settling-attempts.rst`). The ramp is missed at typical
-and slow, next to its two wraps (`doc/failures/top-ramp-attempts.rst`).
-The dumped sub-DAC's switch gates move 156 ps, 247 ps, 251 ps and 107 ps
-after the crossing at typical, slow, cold and fast, 1 ps over the plan's
-250 ps at cold, with 97 ps of ordering margin at fast. A wider CKA driver
-met the 250 ps but broke the typical settling, whose step down on sub-DAC
-B is within about 0.04 LSB of its bound at the end of its first window
-(`doc/failures/mux-cka-cold-budget.rst`). Image, SFDR and
-the model agreement wait for the real-number model.
+full-scale mismatch of 0.11 %, all met. The stretch skew of 0.5 ps is
+missed at slow and cold.
+
+A timing figure stands only on a record that reads the bench's own 500 ps
+CK within 0.2 ps, so the step deck is capped at 2.5 ps
+(`doc/failures/top-record-precision.rst`). The ramp and power benches
+judge amplitudes at the sample centres and keep their 20 ps cap, and their
+CK spread of 2.4 ps to 4.4 ps is printed but not held. The ramp is missed
+at slow, where the first window after each 61-code wrap reads 0.5 LSB to
+0.63 LSB (`doc/failures/top-ramp-attempts.rst`). At typical the dumped
+sub-DAC's kick was traced path by path and neutralized at its largest path
+(`doc/failures/top-ramp-kick-trace.rst`). The dumped sub-DAC's switch gates
+move 153 ps, 243 ps, 248 ps and 105 ps after the crossing at typical,
+slow, cold and fast, within the plan's 250 ps, with 103 ps of ordering
+margin at fast. At full scale the unit cascode sits 15 mV to 50 mV under
+the kit model's saturation voltage at slow and cold
+(`doc/failures/analog-stack-benches.rst`). Image, SFDR and the model
+agreement wait for the real-number model.
 
 ## 4 Use
 
