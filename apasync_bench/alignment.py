@@ -13,6 +13,7 @@ from apasync_meas.phases import phase_crossings
 from apasync_bench.sequences import words
 
 WORD_PERIOD = 1e-9
+CK_PERIOD = WORD_PERIOD / 2
 
 # Word n captured on a CKA edge plays DA[n] = x[2n] in the window that opens
 # 1.5 ns after it and DB[n] = x[2n+1] 2.0 ns after it, so sample x[k] plays

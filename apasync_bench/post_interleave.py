@@ -11,6 +11,7 @@ START is the time in seconds from which windows count, 4.5e-9 unless given.
 
 import sys
 
+from apasync_bench.alignment import CK_PERIOD, WORD_PERIOD
 from apasync_bench.runlog import report, supply
 from apasync_meas.crossings import signal_crossings
 from apasync_meas.errors import MeasError
@@ -20,8 +21,6 @@ from apasync_meas.wrdata import read_wrdata
 
 # The divider has started and CVDD has settled by then in the interleave bench.
 START = 4.5e-9
-CK_PERIOD = 500e-12
-WORD_PERIOD = 1e-9
 
 
 def crossing_spread(time, connecting, dumping, start):

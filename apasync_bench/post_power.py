@@ -7,14 +7,12 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window
+from apasync_bench.alignment import CK_PERIOD, first_sample_window
 from apasync_bench.runlog import report, supply
 from apasync_bench.sequences import SETTLING_SAMPLES, SINE_LENGTH, sine_samples
 from apasync_meas.precision import period_spread
 from apasync_meas.ramp import line_errors
 from apasync_meas.wrdata import read_wrdata
-
-CK_PERIOD = 500e-12
 
 
 def figures(folder, dvdd):

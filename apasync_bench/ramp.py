@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import first_sample_window
+from apasync_bench.alignment import CK_PERIOD, first_sample_window
 from apasync_bench.decks import simulate
 from apasync_bench.runlog import report, supply
 from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
@@ -16,8 +16,6 @@ from apasync_meas.linearity import full_scale
 from apasync_meas.precision import period_spread
 from apasync_meas.ramp import ramp_errors
 from apasync_meas.wrdata import read_wrdata
-
-CK_PERIOD = 500e-12
 
 
 def figures(folder, dvdd):

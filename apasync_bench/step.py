@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from apasync_bench.alignment import FIRST_SAMPLE_WINDOW, first_sample_window, log_value
+from apasync_bench.alignment import CK_PERIOD, FIRST_SAMPLE_WINDOW, first_sample_window, log_value
 from apasync_bench.decks import simulate
 from apasync_bench.runlog import report, supply
 from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
@@ -25,7 +25,6 @@ FULL_SCALE_CODE = 63
 NODES = {"a": ("nap", "nan"), "b": ("nbp", "nbn")}
 PROBE_A = 1e-3
 MARGIN_START = 3e-9
-CK_PERIOD = 500e-12
 
 
 def settled_centre(time, signal, crossings, window):
