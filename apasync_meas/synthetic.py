@@ -25,3 +25,18 @@ def phase_pair(time, instants, edge=20e-12, low=0.0, high=1.2):
         levels += [low, high] if rising else [high, low]
     pha = np.interp(time, corners, levels)
     return pha, high + low - pha
+
+
+def clock_wave(time, edges, rise=30e-12, high=1.2, width=250e-12):
+    """A clock whose rising edges cross mid-level at the given instants.
+
+    Edges are linear, so interpolation finds each crossing exactly, and each
+    pulse falls width seconds after its rising edge.
+    """
+    corners = []
+    levels = []
+    for edge in edges:
+        corners += [edge - rise / 2, edge + rise / 2, edge + width, edge + width + rise]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, corners, levels)
+

@@ -11,19 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from apasync_meas.synthetic import crossing_train, phase_pair
+from apasync_meas.synthetic import clock_wave, crossing_train, phase_pair
 
 PS = 1e-12
 TIME = np.arange(0.0, 10.5e-9, 0.7e-12)
-
-
-def clock(edges, rise=25 * PS, high=1.2):
-    """Bench CK with linear edges at the given mid-level instants."""
-    corners, levels = [], []
-    for edge in edges:
-        corners += [edge - rise / 2, edge + rise / 2, edge + 250 * PS, edge + 250 * PS + rise]
-        levels += [0.0, high, high, 0.0]
-    return np.interp(TIME, corners, levels)
 
 
 CK_EDGES = 50 * PS + 500 * PS * np.arange(21)
@@ -37,7 +28,7 @@ def write_phases(folder, early_ps, late_ps, switch=6.5e-9, drop=None, ck_edges=C
     pha, phb = phase_pair(TIME, np.concatenate((early, late)))
     # the dumping lines follow their side's connecting line, 3 ps late
     phad, phbd = (np.interp(TIME - 3 * PS, TIME, line) for line in (pha, phb))
-    rows = np.column_stack([TIME, pha, phb, phad, phbd, clock(ck_edges)])
+    rows = np.column_stack([TIME, pha, phb, phad, phbd, clock_wave(TIME, ck_edges, rise=25 * PS)])
     header = "time v(xdut.pha) v(xdut.phb) v(xdut.phad) v(xdut.phbd) v(ck)"
     if drop:
         keep = [index for index, name in enumerate(header.split()) if name != drop]

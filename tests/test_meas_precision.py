@@ -13,19 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from apasync_meas import MeasError
 from apasync_meas.precision import edge_spread, main, period_spread
+from apasync_meas.synthetic import clock_wave as clock
 
 PS = 1e-12
 PERIOD = 500 * PS
-
-
-def clock(time, edges, rise=30 * PS, high=1.2):
-    """Linear rising edges at the given mid-level instants, falling 250 ps later."""
-    corners = []
-    levels = []
-    for edge in edges:
-        corners += [edge - rise / 2, edge + rise / 2, edge + 250 * PS, edge + 250 * PS + rise]
-        levels += [0.0, high, high, 0.0]
-    return np.interp(time, corners, levels)
 
 
 def rc_clock(time, period=PERIOD, tau=15 * PS, high=1.2):
