@@ -95,7 +95,8 @@ CK within 0.2 ps, so the step deck is capped at 2.5 ps
 judge amplitudes at the sample centres and keep their 20 ps cap, and their
 CK spread of 2.4 ps to 4.4 ps is printed but not held. The ramp is missed
 at slow, where the first window after each 61-code wrap reads 0.5 LSB to
-0.63 LSB (`doc/failures/top-ramp-attempts.rst`). At typical the dumped
+0.63 LSB (`doc/failures/top-ramp-attempts.rst`). Slow and cold differ only
+in temperature, and cold reads 0.29 LSB. At typical the dumped
 sub-DAC's kick was traced path by path and neutralized at its largest path
 (`doc/failures/top-ramp-kick-trace.rst`). The dumped sub-DAC's switch gates
 move 153 ps, 243 ps, 248 ps and 105 ps after the crossing at typical,
