@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from apasync_bench.alignment import CK_PERIOD, FIRST_SAMPLE_WINDOW, first_sample_window, log_value
+from apasync_bench.data_source import launch_limit
 from apasync_bench.decks import simulate
 from apasync_bench.runlog import report, supply
 from apasync_bench.static_transfer import STATIC_OUTPUTS, STATIC_PARTS, read_static
@@ -16,6 +17,8 @@ from apasync_meas.crossings import level_crossings, signal_crossings
 from apasync_meas.errors import MeasError
 from apasync_meas.linearity import full_scale
 from apasync_meas.precision import period_spread
+from apasync_meas.pulse import low_pulses, narrowest_margin
+from apasync_meas.ramp import line_errors
 from apasync_meas.settle import settle_time
 from apasync_meas.timing import highest_above, node_error_at_connect, stage_delays
 from apasync_meas.wrdata import read_wrdata
@@ -105,6 +108,27 @@ def figures(folder, dvdd):
     started = crossings.time[first - FIRST_SAMPLE_WINDOW]
     ck = record.column("v(ck)")
     result["record_spread_ps"] = 1e12 * period_spread(time, ck, 0.5 * dvdd, CK_PERIOD, started)
+
+    # launched words at the sample centres against their fitted line
+    played = line_errors(time, out, crossings, step_samples(), crossings.time[first] - 1e-12)
+    result["launched_error_lsb"] = float(np.max(np.abs(played)))
+
+    # CKD against the launching flip-flops' least low pulse
+    _, limit = launch_limit(dvdd)
+    ckd = record.column("v(ckd)")
+    pulses = low_pulses(time, ckd, dvdd, limit.lower, limit.upper, started)
+    worst, margin = narrowest_margin(pulses, limit.at)
+    result["ckd_low_ps"] = pulses.width[worst] * 1e12
+    result["ckd_fall_ps"] = pulses.fall[worst] * 1e12
+    result["ckd_min_low_ps"] = limit.at(pulses.fall[worst]) * 1e12
+    result["ckd_low_margin_ps"] = margin * 1e12
+    cka_edges = level_crossings(time, record.column("v(xdut.cka)"), 0.5 * dvdd, "rising")
+    ckd_edges = level_crossings(time, ckd, 0.5 * dvdd, "rising")
+    ckd_edges = ckd_edges[ckd_edges > started]
+    if ckd_edges.size == 0 or cka_edges.size == 0:
+        raise MeasError("CKA or CKD does not rise after the divider has started")
+    lags = [edge - cka_edges[np.argmin(np.abs(cka_edges - edge))] for edge in ckd_edges]
+    result["ckd_after_cka_ps"] = float(np.mean(lags)) * 1e12
 
     # timing from CK edges after the divider has started
     ck_edges = level_crossings(time, ck, 0.5 * dvdd, "rising")

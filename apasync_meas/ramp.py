@@ -18,7 +18,7 @@ import numpy as np
 
 from . import cli
 from .crossings import checked_trace
-from .errors import MeasError
+from .errors import MeasError, read_text
 from .linearity import CODES, checked_transfer, read_transfer
 from .phases import phase_crossings, sample_centres
 from .wrdata import read_wrdata
@@ -91,12 +91,7 @@ def ramp_error(time, out, crossings, codes, transfer_a, transfer_b, lsb, start=N
 
 def read_codes(path):
     path = Path(path)
-    try:
-        fields = path.read_text().split()
-    except FileNotFoundError:
-        raise MeasError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasError(f"{path}: cannot read ({error})") from None
+    fields = read_text(path).split()
     try:
         return [int(field) for field in fields]
     except ValueError as error:

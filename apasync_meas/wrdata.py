@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import MeasError
+from .errors import MeasError, read_text
 
 
 # ------------------------------------------------------------------------------
@@ -135,10 +135,4 @@ def parse_wrdata(text, source="<text>", names=None):
 def read_wrdata(path, names=None):
     """Read a wrdata file, with names for a file that has no header line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasError(f"{path}: cannot read ({error})") from None
-    return parse_wrdata(text, str(path), names)
+    return parse_wrdata(read_text(path), str(path), names)

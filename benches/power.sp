@@ -24,7 +24,7 @@ apasync power at 2 GS/s
 * stepping both), and Sparse found it at once.
 .option sparse
 
-xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
+xdata  SA5 SA4 SA3 SA2 SA1 SA0 SB5 SB4 SB3 SB2 SB1 SB0 launch_src 0 stim_sine
 +      offer={offer}
 
 .include common/launch.sp
@@ -33,14 +33,14 @@ xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_sine
 set num_threads=1
 save v(outp) v(outn) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka) v(ck) v(da5)
 + i(vavdd) i(vdvdd) i(vcvdd) v(avdd_src) v(dvdd_src) v(cvdd_src)
-* The first sample plays about 3 ns after the launch, so the mean is taken
-* from eight samples later over one repeat.
-let tstop = $launch + 17.5n
+* The first sample plays about 4 ns after the first D change, so the mean is
+* taken from eight samples later over one repeat.
+let tstop = $launch + 18.5n
 tran 20p $&tstop
 
 * The transient is the current plot now, so the window is set after it.
-let start = $launch + 7n
-let stop = $launch + 17n
+let start = $launch + 8n
+let stop = $launch + 18n
 
 let p_avdd = -v(avdd_src) * i(vavdd)
 let p_dvdd = -v(dvdd_src) * i(vdvdd)

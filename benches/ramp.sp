@@ -13,7 +13,7 @@
 * RSTN is released once the reset synchronizer has flushed its start-up state.
 .param tck0=200p trst=1.45n
 
-xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_ramp
+xdata  SA5 SA4 SA3 SA2 SA1 SA0 SB5 SB4 SB3 SB2 SB1 SB0 launch_src 0 stim_ramp
 +      offer={offer}
 
 .include common/launch.sp
@@ -21,7 +21,7 @@ xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_ramp
 .control
 set num_threads=1
 save v(outp) v(outn) v(ck) v(da5) v(xdut.xmux.pha) v(xdut.xmux.phb) v(xdut.cka)
-let tstop = $launch + 70.5n
+let tstop = $launch + 71.5n
 tran 20p $&tstop
 set wr_singlescale
 set wr_vecnames

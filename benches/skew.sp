@@ -58,7 +58,7 @@ xrdmpn avdd   dumpn  0      rppd w=20u l=1.7u b=0          $ as xroutp
 * ------------------------------------------------------------------------------
 ccka   cka    0      540f                                   $ 32 registers of 15 fF and 60 fF of wire
 cckb   ckb    0      210f                                   $ 10 registers and 60 fF of wire
-cckd   ckd    0      50f                                    $ pin load of the data source
+cckd   ckd    0      60f                                    $ twelve flip-flop clocks of the data source and 30 fF of wire
 
 * ------------------------------------------------------------------------------
 * Device under test

@@ -15,7 +15,7 @@
 * RSTN is released once the reset synchronizer has flushed its start-up state.
 .param tck0=200p trst=1.45n
 
-xdata  DA5 DA4 DA3 DA2 DA1 DA0 DB5 DB4 DB3 DB2 DB1 DB0 dvdd_src 0 stim_step
+xdata  SA5 SA4 SA3 SA2 SA1 SA0 SB5 SB4 SB3 SB2 SB1 SB0 launch_src 0 stim_step
 +      offer={offer}
 
 .include common/launch.sp
@@ -27,7 +27,7 @@ set num_threads=1
 * Steps at 2 GS/s
 * ------------------------------------------------------------------------------
 save v(outp) v(outn) v(ck) v(da5) v(xdut.xmux.pha) v(xdut.xmux.phb)
-+ v(xdut.cka) v(xdut.ckb) v(xdut.nap) v(xdut.nan) v(xdut.nbp) v(xdut.nbn)
++ v(xdut.cka) v(ckd) v(xdut.ckb) v(xdut.nap) v(xdut.nan) v(xdut.nbp) v(xdut.nbn)
 + v(xdut.dumpp) v(xdut.dumpn)
 + v(xdut.xsuba.xarray.tail_therm1) v(xdut.xsuba.xarray.xcell_therm1_1.tail)
 + v(xdut.xsubb.xarray.tail_therm1) v(xdut.xsubb.xarray.xcell_therm1_1.tail)
@@ -39,12 +39,12 @@ save v(outp) v(outn) v(ck) v(da5) v(xdut.xmux.pha) v(xdut.xmux.phb)
 * of each window against the settled windows. With a 20 ps cap the bench's
 * CK read 497.5 ps to 502.1 ps a period at cold and fast, and a glitch that
 * far off read as about 1 LSB. With 2.5 ps it reads within 0.17 ps at slow.
-let tstop = $launch + 24.5n
+let tstop = $launch + 25.5n
 tran 2.5p $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(outp) v(outn) v(ck) v(da5) v(xdut.xmux.pha) v(xdut.xmux.phb)
-+ v(xdut.cka) v(xdut.ckb) v(xdut.nap) v(xdut.nan) v(xdut.nbp) v(xdut.nbn)
++ v(xdut.cka) v(ckd) v(xdut.ckb) v(xdut.nap) v(xdut.nan) v(xdut.nbp) v(xdut.nbn)
 + v(xdut.dumpp) v(xdut.dumpn)
 + v(xdut.xsuba.xarray.tail_therm1) v(xdut.xsuba.xarray.xcell_therm1_1.tail)
 + v(xdut.xsubb.xarray.tail_therm1) v(xdut.xsubb.xarray.xcell_therm1_1.tail)

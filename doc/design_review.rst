@@ -13,7 +13,7 @@ by hand calculation and small ngspice checks on the kit, and the move was
 changed by its finding (28). After the core was drawn, the extracted
 circuit was run at every corner and read window by window against its
 settled windows, and the whole circuit, the benches and the run logs were
-read again (29 to 34). The table below lists each finding that held,
+read again (29 to 35). The table below lists each finding that held,
 its fix in this design and the test or run that covers it. The status column says whether that test exists now or
 comes with a part that is not built yet (those parts stand in
 ``signoff/pending``).
@@ -350,3 +350,10 @@ comes with a part that is not built yet (those parts stand in
      - The clean-clone ``.ci/run`` of commit 83ff20e took 56.4 minutes,
        still over the aim.
      - partly
+   * - 35
+     - CKD was low 220 ps at slow and cold, under the kit flip-flop's
+       least low pulse, so no word launched.
+     - blocks conversion at slow and cold
+     - CKD driver 8/16 um, tripping low.
+     - ``step`` rows ``launched`` and ``ckd_low``, every corner.
+     - exists

@@ -457,13 +457,13 @@ def word_tap(f, n):
 
     # pin drivers by pin load, with the dummy on the CKB side
     if n["side"] == "A":
-        drivers = ((4.0, 8, 12, "CKB"), (4.0, 9, 18, "wdum"))
+        drivers = ((4.0, 8, 4.0, 12, "CKB"), (4.0, 12, 4.0, 16, "wdum"))
     else:
-        drivers = ((4.0, 16, 26, "CKA"), (1.0, 4, 4, "CKD"))
+        drivers = ((4.0, 16, 4.0, 26, "CKA"), (4.0, 4, 2.0, 4, "CKD"))
     outputs, gates, x0p, x0n = [], [], U_WORD + 4 * STRIPES, n1.right + 0.8
-    for wn, nn, np_, out in drivers:
+    for wn, nn, wp, np_, out in drivers:
         x0n = x0p + STRIPES * math.ceil(max(0.0, x0n - x0p) / STRIPES - 1e-6)
-        nmos, pmos, gate, u = inverter(f, x0n, wn, nn, 4.0, np_, out, w, x0p=x0p)
+        nmos, pmos, gate, u = inverter(f, x0n, wn, nn, wp, np_, out, w, x0p=x0p)
         via(f, "v3", gate, Y_WORD, pads=False)
         wire3(f, w, gate, Y_WORD, nmos.gate_y)
         outputs.append((out, u))

@@ -190,6 +190,9 @@ xlbd   xb     phbd   cvdd_int VSS  apasync_mux_last
 * phase falls slowly, and a first stage that trips low held each word clock
 * high for 780 ps of the period at slow, so the first stages switch near
 * mid-rail and the pin drivers pull down at two thirds of their pull-up.
+* CKD clocks the data source's flip-flops, which need a low pulse of about
+* 0.24 ns at slow, so its driver pulls down at twice its pull-up and trips
+* early on the late rise of wb.
 * Each connecting line carries one first stage, and the dummy on the CKB side
 * gives both first stages the same load. The dumping lines carry a copy of
 * the first stage with its output open, so all four lines see the same load.
@@ -198,9 +201,9 @@ xlbd   xb     phbd   cvdd_int VSS  apasync_mux_last
 xwa    pha    wa     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ 90 fF on the phase, CKA low 310 ps at slow
 xwb    phb    wb     DVDD   VSS    apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa
 xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=32u ngp=12 ngn=8   $ 210 fF on CKB
-xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=72u  wn=36u ngp=18 ngn=9   $ CKA and CKD drivers less xwcb
+xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=48u ngp=16 ngn=12  $ CKA and CKD drivers less xwcb
 xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=104u wn=64u ngp=26 ngn=16  $ 540 fF on CKA, 32 registers
-xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=16u  wn=4u  ngp=4  ngn=1   $ 50 fF pin
+xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=8u   wn=16u ngp=4  ngn=4   $ trips low, so CKD falls early and fast for the data source's flip-flops
 xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
 xwad   phad   wad    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output
 xwbd   phbd   wbd    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output

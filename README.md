@@ -53,10 +53,20 @@ edge and sub-DAC B 2.0 ns after it, each for 500 ps. Sub-DAC B holds its
 decoded bits in a second register on CKA before they are retimed on CKB,
 so its decoder has a whole word period at every corner.
 
+The benches launch every word from twelve kit `sg13g2_dfrbp_1`
+flip-flops clocked by CKD, on a rail of their own at the DVDD level, with
+30 fF of wire on CKD and 20 fF on each data pin. The table below gives
+the interface timing from the step bench of the run named in section 3.
+
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
-| capture edge of DA and DB                  | CKA rising, in phase with CKD |
-| data change in the benches                 | half a word period before the CKA edge that captures it; first at 4.03 ns at typical, 5.70 ns at slow and cold, 4.94 ns at fast, then every 1 ns |
+| capture edge of DA and DB                  | CKA rising            |
+| launch edge of DA and DB                   | CKD rising, 31 ps, 48 ps, 47 ps and 21 ps after CKA at typical, slow, cold and fast |
+| CKD low time at DVDD/2, least              | 346 ps at slow, 344 ps at cold |
+| CKD fall, 20 % to 80 %, slowest            | 42 ps at slow, 38 ps at cold |
+| least low pulse of the kit flip-flop at that fall | 244 ps at slow, 240 ps at cold (1.08 V, 125 °C library) |
+| DA5 change to its capture edge, first word | 688 ps, 504 ps, 493 ps and 794 ps at typical, slow, cold and fast |
+| D change of the launching flip-flops in the benches | half a word period before the launching CKD edge; first at 3.03 ns at typical, 4.70 ns at slow and cold, 3.94 ns at fast, then every 1 ns |
 | latency, capture to output window, DA      | 1.5 ns                |
 | latency, capture to output window, DB      | 2.0 ns                |
 
