@@ -5,12 +5,14 @@ apasync CPU time
 1. Bench run times
 ==================
 
-The figures below come from the clean-clone ``.ci/run`` of commit
-83ff20e on 2026-12-24, on the 8-core development machine with nothing
-else running. Each is the wall time of one ngspice run with one thread,
-from the first file of its run folder to the last. Up to eight runs of CI
-shared the machine, so a figure is an upper bound on the run's
-core-minutes. The table below lists them in minutes.
+The figures below come from ``signoff run signoff/apasync.toml -j 8`` on
+commit 18fb2db on 2026-12-25, alone on the 8-core development machine,
+and from ``signoff run signoff/apasync_mux.toml -j 4`` on the same
+drawing, which shared the machine with four power runs. Each is the wall
+time of one ngspice run with one thread, from the first file of its run
+folder to the last. Up to eight runs shared the machine, so a figure is an
+upper bound on the run's core-minutes. The table below lists them in
+minutes.
 
 .. list-table::
    :header-rows: 1
@@ -23,85 +25,85 @@ core-minutes. The table below lists them in minutes.
      - Runs in ``signoff run``
      - Core-minutes
    * - static (analog path at DC, 30 samples)
-     - 1.2 to 1.6
+     - 1.0 to 1.2
      -
      -
      -
      - 30
-     - 41
-   * - step (static transfer and 24.5 ns after the launch, 2.5 ps cap)
-     - 18.3
-     - 18.7
+     - 32
+   * - step (static transfer and 25.5 ns after the first D change, 2.5 ps cap)
+     - 18.5
      - 19.4
-     - 20.7
+     - 19.7
+     - 19.0
      - 4
      - 77
-   * - ramp (static transfer and 70.5 ns after the launch)
-     - 21.1
-     - 16.9
-     - 18.7
-     - 22.0
+   * - ramp (static transfer and 71.5 ns after the first D change)
+     - 21.5
+     - 17.9
+     - 19.0
+     - 22.9
      - 4
-     - 79
-   * - power (17.5 ns after the launch, Sparse)
-     - 7.7
-     - 6.7
-     - 7.3
-     - 8.1
+     - 81
+   * - power (18.5 ns after the first D change, Sparse)
+     - 7.9
+     - 7.2
+     - 7.9
+     - 8.8
      - 4
-     - 30
+     - 32
    * - interleave (extracted ``apasync_mux`` alone, 10 ns)
-     - 1.7 to 1.9
      - 1.5 to 1.7
-     - 1.6 to 1.9
-     - 1.9 to 2.2
+     - 1.4 to 1.5
+     - 1.4
+     - 1.7 to 1.8
      - 40
-     - 73
+     - 61
    * - skew of ``signoff/apasync_mux.toml`` (the same deck, KLU)
-     - 1.6 to 1.8
-     - 1.3 to 1.4
+     - 1.5 to 1.7
+     - 1.4 to 1.5
      - 1.4 to 1.7
-     - 1.6 to 1.9
+     - 1.8 to 2.1
      - 40
-     - 63
+     - 66
    * - planted circuit fault (static bench on the patched copy)
-     - 1.2 to 1.7
+     - 4.2 in all
      -
      -
      -
      - 30
-     - 44
+     - about 32
 
 2. Whole run
 ============
 
-The whole ``.ci/run`` took 56.4 minutes: 41.4 minutes for the spec group
-of ``signoff/apasync.toml``, 6.1 for its planted fault, 8.3 for
-the skew group of ``signoff/apasync_mux.toml``, and under a minute for the
-tests, the stimulus check, the layout, DRC, LVS and extraction. This is
-over the 35 minutes aimed at.
+``signoff run signoff/apasync.toml -j 8`` took 43.9 minutes, about 39.6
+for the spec group and 4.3 for its planted fault, and
+``signoff/apasync_mux.toml`` took 17.1 minutes on four cores. The last
+whole clean-clone ``.ci/run``, of commit 83ff20e, took 56.4 minutes, over
+the 35 minutes aimed at.
 
 signoff starts the runs of the spec group in the order of the rows of the
 locked limits, eight at a time. The 40 interleave runs and the 30 static
-runs ended about 13 minutes in, so the four step and four ramp runs
-started then and held all eight cores for 17 to 22 minutes, and the four
-power runs started only when the first of them ended, 31 minutes in. The
-group holds about 300 core-minutes, 37 minutes on eight cores, so it cannot
-end much sooner without shorter runs.
+runs end about 11 minutes in, so the four step and four ramp runs
+start then and hold all eight cores for 18 to 23 minutes, and the four
+power runs start only when the first of them ends. The group holds about
+285 core-minutes, 36 minutes on eight cores, so it cannot end much sooner
+without shorter runs.
 
 The step deck's 2.5 ps cap, which the record precision needs
 (``failures/top-record-precision.rst``), costs about 11 core-minutes a
 corner over the 20 ps cap it replaced (7.4 to 8.5 minutes in the
 clean-clone run of commit 4fc9ccf), 44 in all. Every whole-circuit run
 and every skew run also carries the extracted ``apasync_mux``, which holds
-1,624 devices, one for each drawn finger, against 95 instances in its
+1,623 devices, one for each drawn finger, against 95 instances in its
 schematic, 160 of them fingers of the 10 um MOS decoupling of CVDD. One
 skew run took 0.4 minutes on the schematic and 1.6 minutes extracted.
 Fewer, wider fingers and MIM decoupling in the block's next drawing are
 what would shorten every run; they change the drawn commutator, its
 neutralizing capacitors and the CVDD decoupling, and are not done.
 
-The clean-clone run of commit fd7d04f, one change before, stopped after
+The clean-clone run of commit fd7d04f, one change before 83ff20e, stopped after
 its spec group of 39.0 minutes, because the power bench at cold found no
 operating point (``failures/top-cold-operating-point.rst``).
 
@@ -144,7 +146,7 @@ These were tried and not kept:
 - reltol 1e-3 in the skew deck in place of 1e-4 saved about 15 % of each
   run and moved the worst skew by 0.02 ps.
 
-The extracted ``apasync_mux`` holds 1624 devices, one for each drawn
+The extracted ``apasync_mux`` holds 1,623 devices, one for each drawn
 finger, against 95 instances in its schematic. One skew run took 0.4
 minutes on the schematic and 1.6 minutes extracted, and a step run at
 typical took 5.6 minutes for its transient with the schematic against 7.9

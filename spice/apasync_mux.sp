@@ -204,7 +204,7 @@ xwcb   wa     CKB    DVDD   VSS    apasync_mux_inv  wp=48u  wn=32u ngp=12 ngn=8 
 xwdm   wa     wdum   DVDD   VSS    apasync_mux_inv  wp=64u  wn=48u ngp=16 ngn=12  $ CKA and CKD drivers less xwcb
 xwca   wb     CKA    DVDD   VSS    apasync_mux_inv  wp=104u wn=64u ngp=26 ngn=16  $ 540 fF on CKA, 32 registers
 xwcd   wb     CKD    DVDD   VSS    apasync_mux_inv  wp=8u   wn=16u ngp=4  ngn=4   $ trips low, so CKD falls early and fast for the data source's flip-flops
-xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, the CKD pin load
+xcdum  wdum   VSS    cap_cmim w=5.8u l=5.8u    $ 50 fF, near the 60 fF that the data source puts on CKD
 xwad   phad   wad    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output
 xwbd   phbd   wbd    cvdd_int VSS  apasync_mux_inv  wp=32u  wn=32u ngp=8  ngn=8   $ as xwa, open output
 

@@ -115,6 +115,12 @@ LVS-clean. The step bench with the launching flip-flops then read:
      - 90.0 ps
      - 100.5 ps
 
+These are also the figures of the sign-off run of commit 18fb2db. The
+wider CKD driver adds 4 um of gate to ``wb``, and sub-DAC A's path from
+the crossing to its switch gates grew from 247.7 ps to 249.0 ps at cold,
+still inside the plan's 250 ps. The worst skew of ten samples was
+0.26 ps, 0.56 ps, 0.68 ps and 0.19 ps at typical, slow, cold and fast.
+
 The step bench holds CKD's low time 50 ps clear of the kit's least low
 pulse at every corner (row ``ckd_low``), and the launched steps at the
 sample centres within 0.5 LSB of their fitted line (row ``launched``).

@@ -72,47 +72,51 @@ the interface timing from the step bench of the run named in section 3.
 
 ## 3 Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 83ff20e
-on 2026-12-24. Every whole-circuit bench simulates `apasync_mux` extracted
-from its layout and the other blocks as schematics. The static figures come
-from the analog path at DC, which holds no part of `apasync_mux` but its
-commutator schematic. The rows that are not met, and the parts not built
-yet, stand in `signoff/pending`. The table below gives each row at each
-corner.
+Every figure below comes from `signoff run` of `signoff/apasync.toml` on
+commit 18fb2db on 2026-12-25. Every whole-circuit bench simulates
+`apasync_mux` extracted from its layout and the other blocks as
+schematics, and launches its words from the kit flip-flops of section 2.
+The static figures come from the analog path at DC, which holds no part of
+`apasync_mux` but its commutator schematic. The rows that are not met, and
+the parts not built yet, stand in `signoff/pending`. The table below gives
+each row at each corner.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
-| Settling to 0.5 LSB (400 ps)         | 121 ps     | 161 ps     | 151 ps     | 101 ps     | extracted mux |
-| Full scale (7.84 mA to 8.16 mA)      | 8.046 mA   | 7.882 mA   | 7.992 mA   | 8.079 mA   | extracted mux |
+| Settling to 0.5 LSB (400 ps)         | 121 ps     | 162 ps     | 151 ps     | 100 ps     | extracted mux |
+| Full scale (7.84 mA to 8.16 mA)      | 8.043 mA   | 7.881 mA   | 7.991 mA   | 8.093 mA   | extracted mux |
 | Swing (0.36 V to 0.44 V)             | 0.404 V    | 0.416 V    | 0.419 V    | 0.385 V    | extracted mux |
-| Ramp error (0.5 LSB)                 | 0.33 LSB   | 0.63 LSB   | 0.29 LSB   | 0.20 LSB   | extracted mux |
-| 0.9 GHz sequence error (0.5 LSB)     | 0.07 LSB   | 0.14 LSB   | 0.11 LSB   | 0.04 LSB   | extracted mux |
-| Power at 2 GS/s (60 mW)              | 43.6 mW    | 35.9 mW    | 35.7 mW    | 52.3 mW    | extracted mux |
-| Phase skew (2 ps), worst of 10       | 0.40 ps    | 0.78 ps    | 0.63 ps    | 0.35 ps    | extracted mux |
-| CK spread of the step record (0.2 ps) | 0.034 ps  | 0.113 ps   | 0.128 ps   | 0.168 ps   | extracted mux |
-| CK spread of the skew record (0.2 ps), worst of 10 | 0.065 ps | 0.040 ps | 0.027 ps | 0.040 ps | extracted mux |
+| Ramp error (0.5 LSB)                 | 0.34 LSB   | 0.64 LSB   | 0.27 LSB   | 0.15 LSB   | extracted mux |
+| 0.9 GHz sequence error (0.5 LSB)     | 0.07 LSB   | 0.16 LSB   | 0.12 LSB   | 0.09 LSB   | extracted mux |
+| Launched steps at the sample centres (0.5 LSB) | 0.34 LSB | 0.30 LSB | 0.25 LSB | 0.21 LSB | extracted mux |
+| CKD low time over the kit flip-flop's least low pulse (50 ps) | 260 ps | 102 ps | 104 ps | 346 ps | extracted mux |
+| Power at 2 GS/s (60 mW)              | 43.3 mW    | 35.7 mW    | 35.5 mW    | 52.0 mW    | extracted mux |
+| Phase skew (2 ps), worst of 10       | 0.26 ps    | 0.56 ps    | 0.68 ps    | 0.19 ps    | extracted mux |
+| CK spread of the step record (0.2 ps) | 0.037 ps  | 0.160 ps   | 0.121 ps   | 0.160 ps   | extracted mux |
+| CK spread of the skew record (0.2 ps), worst of 10 | 0.059 ps | 0.052 ps | 0.031 ps | 0.043 ps | extracted mux |
 
 The full scale is judged at typical and the power at typical; the other
 corners are printed by the same benches. Over 30 mismatch samples at
 typical the analog path at DC (schematic) gave at worst 0.033 LSB INL and
 0.039 LSB DNL for sub-DAC A, 0.034 LSB and 0.028 LSB for sub-DAC B, and a
 full-scale mismatch of 0.11 %, all met. The stretch skew of 0.5 ps is
-missed at slow and cold.
+missed at slow and cold. The skew of `signoff/apasync_mux.toml`, run on
+the same drawing, signed off with the same worst samples to 0.001 ps.
 
 A timing figure stands only on a record that reads the bench's own 500 ps
 CK within 0.2 ps, so the step deck is capped at 2.5 ps
 (`doc/failures/top-record-precision.rst`). The ramp and power benches
 judge amplitudes at the sample centres and keep their 20 ps cap, and their
-CK spread of 2.4 ps to 4.4 ps is printed but not held. The ramp is missed
-at slow, where the first window after each 61-code wrap reads 0.5 LSB to
-0.63 LSB (`doc/failures/top-ramp-attempts.rst`). Slow and cold differ only
-in temperature, and cold reads 0.29 LSB. At typical the dumped
-sub-DAC's kick was traced path by path and neutralized at its largest path
-(`doc/failures/top-ramp-kick-trace.rst`). The dumped sub-DAC's switch gates
-move 153 ps, 243 ps, 248 ps and 105 ps after the crossing at typical,
-slow, cold and fast, within the plan's 250 ps, with 103 ps of ordering
-margin at fast. At full scale the unit cascode sits 15 mV to 50 mV under
-the kit model's saturation voltage at slow and cold
+CK spread of 1.5 ps to 5.4 ps is printed but not held. The ramp is missed
+at slow, where the first window after a 61-code wrap reads 0.64 LSB
+(`doc/failures/top-ramp-attempts.rst`). Slow and cold differ only in
+temperature, and cold reads 0.27 LSB. At typical the dumped sub-DAC's
+kick was traced path by path and neutralized at its largest path
+(`doc/failures/top-ramp-kick-trace.rst`). The dumped sub-DAC's switch
+gates move 154 ps, 244 ps, 249 ps and 105 ps after the crossing at
+typical, slow, cold and fast, within the plan's 250 ps, with 99 ps of
+ordering margin at fast. At full scale the unit cascode sits 15 mV to
+50 mV under the kit model's saturation voltage at slow and cold
 (`doc/failures/analog-stack-benches.rst`). Image, SFDR and the model
 agreement wait for the real-number model.
 
