@@ -83,6 +83,13 @@ for the spec group and 4.3 for its planted fault, and
 whole clean-clone ``.ci/run``, of commit 83ff20e, took 56.4 minutes, over
 the 35 minutes aimed at.
 
+The clean-clone ``.ci/run`` of commit c81e60b ran on a machine about half
+as fast: its spec group took 73.8 minutes, the step runs 37 to 39 minutes
+and the power runs 14 to 17. Every ramp run passed sign-off's 30-minute
+time-out and gave no value, so ``signoff/apasync.toml`` sets
+``patience = 2``, which doubles every time-out. That run was stopped in
+``signoff/apasync_mux.toml``.
+
 signoff starts the runs of the spec group in the order of the rows of the
 locked limits, eight at a time. The 40 interleave runs and the 30 static
 runs end about 11 minutes in, so the four step and four ramp runs
