@@ -12,8 +12,8 @@ read (20 to 27). Moving the decoder of each sub-DAC was reviewed on its own
 by hand calculation and small ngspice checks on the kit, and the move was
 changed by its finding (28). After the core was drawn, the extracted
 circuit was run at every corner and read window by window against its
-settled windows, and the whole circuit, the benches and the run logs were
-read again (29 to 35). The table below lists each finding that held,
+settled windows, and the whole circuit, the benches, the run logs and the
+README were read again (29 to 36). The table below lists each finding that held,
 its fix in this design and the test or run that covers it. The status column says whether that test exists now or
 comes with a part that is not built yet (those parts stand in
 ``signoff/pending``).
@@ -357,3 +357,10 @@ comes with a part that is not built yet (those parts stand in
      - CKD driver 8/16 um, tripping low.
      - ``step`` rows ``launched`` and ``ckd_low``, every corner.
      - exists
+   * - 36
+     - The README gave no ports, IREF or reset, one range for three supplies,
+       and no settling reference.
+     - misleads users
+     - Port section, supplies tied, reference stated.
+     - ``step`` with split supplies, once, at fast and slow.
+     - run

@@ -9,7 +9,19 @@ per phase can add skew. The headline figure is the interleaving image at
 fs/2 - fout, which must stay at or below -40 dBc.
 
 The design is hand-written SPICE on sg13_lv devices for a supply of 1.08 V
-to 1.32 V and 0 °C to 100 °C.
+to 1.32 V and 0 °C to 100 °C. AVDD, DVDD and CVDD must be held at the
+same level, as at every corner of section 4.
+
+The supplies were split only in step runs
+(`signoff sim signoff/apasync.toml step`) on commit e038ce9 on
+2026-12-25. With DVDD at 1.08 V and AVDD and CVDD at 1.32 V at the fast
+corner, run with the benches' CVDD sources moved to the AVDD level, the
+launched steps at the sample centres read 0.56 LSB from their fitted line
+against 0.5 LSB, and the full scale was 8.185 mA against at most 8.16 mA.
+The opposite split at slow gave no figure, because the step command checks
+the static transfer's phases against DVDD. With DVDD and CVDD together at
+the other end of the range from AVDD, at fast and at slow, every row of
+the step bench was met.
 
 ## 1 Block diagram
 
@@ -42,7 +54,43 @@ following table.
 | `apasync_load`     | `spice/apasync_load.sp`     | 50 Ω terminations and 25 Ω replica loads                    |
 | `apasync`          | `spice/apasync.sp`          | top level, keep-alive cells, on-die decoupling              |
 
-## 2 Data interface
+## 2 Ports
+
+The ports of `apasync` are listed in the following table. Every digital
+port swings between VSS and the supply named beside it.
+
+| Port       | Direction    | Description                                                  |
+|------------|--------------|--------------------------------------------------------------|
+| CK         | input, CVDD  | master clock, 2 GHz, only rising edges are used              |
+| RSTN       | input, CVDD  | divider reset, active low                                    |
+| DA[5:0]    | input, DVDD  | even-sample word, binary, DA5 the MSB                        |
+| DB[5:0]    | input, DVDD  | odd-sample word, binary, DB5 the MSB                         |
+| CKD        | output, DVDD | 1 GHz word clock for the data source                         |
+| IREF       | input        | 100 µA reference current into the pin                        |
+| OUTP, OUTN | output       | differential current output, 50 Ω on die to AVDD each, OUTN - OUTP rising with the code |
+| AVDD       | supply       | bias, current cells, terminations and replica loads          |
+| DVDD       | supply       | registers, decoders, switch drivers and word clocks          |
+| CVDD       | supply       | divider, synchronizing array and last buffers                |
+| VSS        | ground       | common to all supplies                                       |
+
+IREF sets the unit current, so the full scale of 8 mA and the swing of
+0.4 V in section 4 scale with it. The benches feed it from AVDD through an
+ideal 100 µA source.
+
+The divider has no start-up circuit of its own, and the state with both
+phases low is left only by RSTN (`doc/failures/mux-reset-release-race.rst`).
+RSTN must therefore be held low after the supplies are up, with CK
+running, and released with CK running. It clears the divider at once, and
+its release reaches the divider through two flip-flops on CK, which must
+first take in its low level. The benches start with the supplies up and
+RSTN low, raise CK first at 0.2 ns and release RSTN at 1.45 ns, after three
+rising edges of CK. No shorter reset and no other release time was run.
+
+CKD is driven from DVDD. The benches load it with the clock inputs of
+twelve kit `sg13g2_dfrbp_1` and 30 fF of wire, about 64 fF in all (2.8 fF
+a clock input in the kit's typical Liberty file).
+
+## 3 Data interface
 
 Both input registers capture on the rising edge of CKA, which is in phase
 with the CKD output. The data source launches a word on the rising edge of
@@ -56,7 +104,8 @@ so its decoder has a whole word period at every corner.
 The benches launch every word from twelve kit `sg13g2_dfrbp_1`
 flip-flops clocked by CKD, on a rail of their own at the DVDD level, with
 30 fF of wire on CKD and 20 fF on each data pin. The table below gives
-the interface timing from the step bench of the run named in section 3.
+the interface timing from the step bench of the run named in section 4,
+whose records read the bench's 500 ps CK within 0.037 ps to 0.160 ps.
 
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
@@ -70,16 +119,18 @@ the interface timing from the step bench of the run named in section 3.
 | latency, capture to output window, DA      | 1.5 ns                |
 | latency, capture to output window, DB      | 2.0 ns                |
 
-## 3 Results
+## 4 Results
 
 Every figure below comes from `signoff run` of `signoff/apasync.toml` on
 commit 18fb2db on 2026-12-25. Every whole-circuit bench simulates
 `apasync_mux` extracted from its layout and the other blocks as
-schematics, and launches its words from the kit flip-flops of section 2.
+schematics, and launches its words from the kit flip-flops of section 3.
 The static figures come from the analog path at DC, which holds no part of
 `apasync_mux` but its commutator schematic. The rows that are not met, and
 the parts not built yet, stand in `signoff/pending`. The table below gives
-each row at each corner.
+each row at each corner. Settling is read in the first window of a new code
+against the mean of the fourth to seventh windows of that code, counted
+from the first, at the same fraction of the window.
 
 | Row (limit)                          | typ        | slow       | cold       | fast       | Source    |
 |--------------------------------------|------------|------------|------------|------------|-----------|
@@ -120,7 +171,7 @@ ordering margin at fast. At full scale the unit cascode sits 15 mV to
 (`doc/failures/analog-stack-benches.rst`). Image, SFDR and the model
 agreement wait for the real-number model.
 
-## 4 Use
+## 5 Use
 
 Two commands set up and run everything on a fresh machine of this project's
 kind. The main job plays the 0.9 GHz sine sequence through the whole circuit
@@ -154,7 +205,7 @@ makes `doc/apasync_mux.png` from that drawing. `make crossings` runs each
 block's shortest bench at the range crossings that the sign-off corners
 leave out (`doc/crossings.rst`).
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder          | Contents                                                    |
 |-----------------|-------------------------------------------------------------|
