@@ -79,11 +79,11 @@ minutes.
 
 ``signoff run signoff/apasync.toml -j 8`` took 43.9 minutes, about 39.6
 for the spec group and 4.3 for its planted fault, and
-``signoff/apasync_mux.toml`` took 17.1 minutes on four cores. The last
-whole clean-clone ``.ci/run``, of commit e038ce9, took 94 minutes and,
-run again, 84 minutes, far over the 30 minutes aimed at. In the second run
-the spec group of ``signoff/apasync.toml`` took 62.0 minutes and that of
-``signoff/apasync_mux.toml`` 12.5 minutes.
+``signoff/apasync_mux.toml`` took 17.1 minutes on four cores. The whole
+clean-clone ``.ci/run`` took 94 minutes and, run again, 84 minutes on
+commit e038ce9, and 84 minutes on commit 798ff4b, far over the 30 minutes
+aimed at. On 798ff4b the spec group of ``signoff/apasync.toml`` took 62.1
+minutes and that of ``signoff/apasync_mux.toml`` 12.3 minutes.
 
 The clean-clone ``.ci/run`` of commit c81e60b ran on a machine about half
 as fast: its spec group took 73.8 minutes, the step runs 37 to 39 minutes

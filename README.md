@@ -65,7 +65,7 @@ port swings between VSS and the supply named beside it.
 | RSTN       | input, CVDD  | divider reset, active low                                    |
 | DA[5:0]    | input, DVDD  | even-sample word, binary, DA5 the MSB                        |
 | DB[5:0]    | input, DVDD  | odd-sample word, binary, DB5 the MSB                         |
-| CKD        | output, DVDD | 1 GHz word clock for the data source                         |
+| CKD        | output, DVDD | 1 GHz word clock for the data source, about 64 fF in the benches (section 3) |
 | IREF       | input        | 100 µA reference current into the pin                        |
 | OUTP, OUTN | output       | differential current output, 50 Ω on die to AVDD each, OUTN - OUTP rising with the code |
 | AVDD       | supply       | bias, current cells, terminations and replica loads          |
@@ -86,10 +86,6 @@ first take in its low level. The benches start with the supplies up and
 RSTN low, raise CK first at 0.2 ns and release RSTN at 1.45 ns, after three
 rising edges of CK. No shorter reset and no other release time was run.
 
-CKD is driven from DVDD. The benches load it with the clock inputs of
-twelve kit `sg13g2_dfrbp_1` and 30 fF of wire, about 64 fF in all (2.8 fF
-a clock input in the kit's typical Liberty file).
-
 ## 3 Data interface
 
 Both input registers capture on the rising edge of CKA, which is in phase
@@ -103,9 +99,11 @@ so its decoder has a whole word period at every corner.
 
 The benches launch every word from twelve kit `sg13g2_dfrbp_1`
 flip-flops clocked by CKD, on a rail of their own at the DVDD level, with
-30 fF of wire on CKD and 20 fF on each data pin. The table below gives
-the interface timing from the step bench of the run named in section 4,
-whose records read the bench's 500 ps CK within 0.037 ps to 0.160 ps.
+30 fF of wire on CKD and 20 fF on each data pin, so CKD carries about
+64 fF (2.8 fF a clock input in the kit's typical Liberty file). The table
+below gives the interface timing from the step bench of the run named in
+section 4, whose records read the bench's 500 ps CK within 0.037 ps to
+0.160 ps.
 
 | Parameter                                  | Value                 |
 |--------------------------------------------|-----------------------|
