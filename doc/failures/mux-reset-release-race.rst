@@ -42,7 +42,7 @@ draws, so sample 3 is not the same draw as before.
 4. Open
 -------
 
-The state with both phases low is still one the divider cannot leave. No
-run has reached it since the fix, and the divider gates that would leave
-it (EN_B from the inverse of phase B) are not built: they would change
-the balanced loads that hold the skew.
+The state with both phases low is still one the divider cannot leave. A
+slow RSTN edge at cold still leads into it (README section 2), and the
+divider gates that would leave it (EN_B from the inverse of phase B) are
+not built: they would change the balanced loads that hold the skew.

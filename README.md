@@ -62,7 +62,7 @@ port swings between VSS and the supply named beside it.
 | Port       | Direction    | Description                                                  |
 |------------|--------------|--------------------------------------------------------------|
 | CK         | input, CVDD  | master clock, 2 GHz, only rising edges are used              |
-| RSTN       | input, CVDD  | divider reset, active low                                    |
+| RSTN       | input, CVDD  | divider reset, active low, fast edge needed (below)          |
 | DA[5:0]    | input, DVDD  | even-sample word, binary, DA5 the MSB                        |
 | DB[5:0]    | input, DVDD  | odd-sample word, binary, DB5 the MSB                         |
 | CKD        | output, DVDD | 1 GHz word clock for the data source, about 64 fF in the benches (section 3) |
@@ -85,6 +85,13 @@ its release reaches the divider through two flip-flops on CK, which must
 first take in its low level. The benches start with the supplies up and
 RSTN low, raise CK first at 0.2 ns and release RSTN at 1.45 ns, after three
 rising edges of CK. No shorter reset and no other release time was run.
+
+RSTN must be driven with an edge as fast as that of the benches' driver
+(`bench_driver` in `benches/common/stimulus.sp`: 50 Ω into a 4/2 µm and a
+16/8 µm inverter). A slow edge picks up CK through the block's wiring and
+can leave the reset flip-flops metastable: driven from a kit
+sg13g2_buf_2, the divider was seen to stay stopped, with both phases low,
+at the cold corner after power-up.
 
 ## 3 Data interface
 
